@@ -1,0 +1,52 @@
+bp_ac: band-pass centre frequency and quality factor
+* ---------------------------------------------------------------
+* bp_ac.sp  band-pass f0 and Q from the whole macro
+* ---------------------------------------------------------------
+.include benches/common/fixture.spice
+.include benches/logic/test_sequencer_cosim.spice
+.include cells/biquad_core.spice
+.option num_threads=1 method=gear reltol=1e-4
+
+* ---------------------------------------------------------------
+* Supply, inputs and loads
+* ---------------------------------------------------------------
+Vdd   vdd    0 {vdd}
+Ven   en_s   0 {vdd}
+Ren   en_s   en 200
+Vtest test_s 0 0
+Rtest test_s test 200
+Vclk  clk_s  0 0
+Rclk  clk_s  clk 200
+
+Isig norton 0 dc 0 ac 1
+Xsource norton iin source_network
+
+Xdut iin bp lp hp br en test clk
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vdd 0 biquad_core
+Xload_bp bp mirror_load
+Xload_lp lp mirror_load
+Xload_hp hp mirror_load
+Xload_br br mirror_load
+Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
+
+.control
+save i(v.xload_bp.vsense)
+ac dec 1000 1k 1meg
+
+* Isig is 1 A ac into the source network, so the pin current is the gain
+let gain_db = db(i(v.xload_bp.vsense))
+meas ac peak_db max gain_db
+let edge_db = peak_db - 3.0103
+meas ac f_low  when gain_db=$&edge_db rise=1
+meas ac f_high when gain_db=$&edge_db fall=1
+
+* band edges of a second-order band-pass lie geometrically about f0
+let f0 = sqrt(f_low*f_high)
+let q = f0/(f_high - f_low)
+meas ac gain_f0_db find gain_db at=$&f0
+let f0_khz = f0/1e3
+echo "f0_khz = $&f0_khz"
+echo "q = $&q"
+echo "bp_gain_f0_db = $&gain_f0_db"
+.endc
+.end

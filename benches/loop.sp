@@ -1,0 +1,190 @@
+loop: phase margin of the y-to-x followers in the filter
+* ---------------------------------------------------------------
+* loop.sp  follower phase margin, four conveyors in place
+* ---------------------------------------------------------------
+.include benches/common/fixture.spice
+.option num_threads=1 method=gear reltol=1e-4
+
+* Miller capacitance (pF) by position, as in biquad_core
+.param ccs=3 ccb=1 ccl=1 cch=1
+
+* ---------------------------------------------------------------
+* Filter network
+* ---------------------------------------------------------------
+* The four xs pins are brought out, so that each copy can open one
+* follower and close the other three outside.
+.subckt loop_network sum xb xl hx xss xsb xsl xsh vref
++ en enb vbn vbp vcn vcp vdd vss
+.param runit_l=327u cunit=46.19u
+
+*              y     x    xs   zp    zm7   zm1
+Xsummer        vref  sum  xss  nodeb hx    hx
++ en enb vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=ccs
+Xbandpass      nodeb xb   xsb  nodea bp    bp
++ en enb vbn vbp vcn vcp vdd vss do_ccii ix=2   itail=1   cc=ccb
+Xlowpass       nodea xl   xsl  br    lp    lp
++ en enb vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=ccl
+Xhighpass      vref  hx   xsh  br    hp    hp
++ en enb vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=cch
+
+* R1 and R2 as unit strings
+XR1_1  xl    r1_1  vss rppd w=10u l=runit_l
+XR1_2  r1_1  r1_2  vss rppd w=10u l=runit_l
+XR1_3  r1_2  r1_3  vss rppd w=10u l=runit_l
+XR1_4  r1_3  r1_4  vss rppd w=10u l=runit_l
+XR1_5  r1_4  r1_5  vss rppd w=10u l=runit_l
+XR1_6  r1_5  sum   vss rppd w=10u l=runit_l
+XR2_1  xb    r2_1  vss rppd w=10u l=runit_l
+XR2_2  r2_1  r2_2  vss rppd w=10u l=runit_l
+XR2_3  r2_2  r2_3  vss rppd w=10u l=runit_l
+XR2_4  r2_3  r2_4  vss rppd w=10u l=runit_l
+XR2_5  r2_4  r2_5  vss rppd w=10u l=runit_l
+XR2_6  r2_5  r2_6  vss rppd w=10u l=runit_l
+XR2_7  r2_6  r2_7  vss rppd w=10u l=runit_l
+XR2_8  r2_7  r2_8  vss rppd w=10u l=runit_l
+XR2_9  r2_8  r2_9  vss rppd w=10u l=runit_l
+XR2_10 r2_9  r2_10 vss rppd w=10u l=runit_l
+XR2_11 r2_10 r2_11 vss rppd w=10u l=runit_l
+XR2_12 r2_11 sum   vss rppd w=10u l=runit_l
+
+* C1 = 32 pF and C2 = 64 pF from 3.2 pF MIM units
+XC1_1  nodea vss cap_cmim w=cunit l=cunit
+XC1_2  nodea vss cap_cmim w=cunit l=cunit
+XC1_3  nodea vss cap_cmim w=cunit l=cunit
+XC1_4  nodea vss cap_cmim w=cunit l=cunit
+XC1_5  nodea vss cap_cmim w=cunit l=cunit
+XC1_6  nodea vss cap_cmim w=cunit l=cunit
+XC1_7  nodea vss cap_cmim w=cunit l=cunit
+XC1_8  nodea vss cap_cmim w=cunit l=cunit
+XC1_9  nodea vss cap_cmim w=cunit l=cunit
+XC1_10 nodea vss cap_cmim w=cunit l=cunit
+XC2_1  nodeb vss cap_cmim w=cunit l=cunit
+XC2_2  nodeb vss cap_cmim w=cunit l=cunit
+XC2_3  nodeb vss cap_cmim w=cunit l=cunit
+XC2_4  nodeb vss cap_cmim w=cunit l=cunit
+XC2_5  nodeb vss cap_cmim w=cunit l=cunit
+XC2_6  nodeb vss cap_cmim w=cunit l=cunit
+XC2_7  nodeb vss cap_cmim w=cunit l=cunit
+XC2_8  nodeb vss cap_cmim w=cunit l=cunit
+XC2_9  nodeb vss cap_cmim w=cunit l=cunit
+XC2_10 nodeb vss cap_cmim w=cunit l=cunit
+XC2_11 nodeb vss cap_cmim w=cunit l=cunit
+XC2_12 nodeb vss cap_cmim w=cunit l=cunit
+XC2_13 nodeb vss cap_cmim w=cunit l=cunit
+XC2_14 nodeb vss cap_cmim w=cunit l=cunit
+XC2_15 nodeb vss cap_cmim w=cunit l=cunit
+XC2_16 nodeb vss cap_cmim w=cunit l=cunit
+XC2_17 nodeb vss cap_cmim w=cunit l=cunit
+XC2_18 nodeb vss cap_cmim w=cunit l=cunit
+XC2_19 nodeb vss cap_cmim w=cunit l=cunit
+XC2_20 nodeb vss cap_cmim w=cunit l=cunit
+
+* electrode source, idle
+Isig    norton vss 0
+Xsource norton sum source_network
+
+* output pins, quiescent source and next-stage mirror
+XQbp   qbp vbp vdd vdd sg13_lv_pmos w=16u   l=2u   ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XQCbp  bp  vcp qbp vdd sg13_lv_pmos w=16u   l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XQlp   qlp vbp vdd vdd sg13_lv_pmos w=28.8u l=2u   ng=4 as=9.79p ad=9.79p ps=58.28u pd=58.28u
+XQClp  lp  vcp qlp vdd sg13_lv_pmos w=28.8u l=0.5u ng=4 as=9.79p ad=9.79p ps=58.28u pd=58.28u
+XQhp   qhp vbp vdd vdd sg13_lv_pmos w=28.8u l=2u   ng=4 as=9.79p ad=9.79p ps=58.28u pd=58.28u
+XQChp  hp  vcp qhp vdd sg13_lv_pmos w=28.8u l=0.5u ng=4 as=9.79p ad=9.79p ps=58.28u pd=58.28u
+XQbr   qbr vbp vdd vdd sg13_lv_pmos w=16u   l=2u   ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XQCbr  br  vcp qbr vdd sg13_lv_pmos w=16u   l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Xload_bp bp mirror_load
+Xload_lp lp mirror_load
+Xload_hp hp mirror_load
+Xload_br br mirror_load
+
+* estimated wire loads, as in biquad_core
+XCw_sum   sum   vss cparasitic c=120f
+XCw_nodea nodea vss cparasitic c=80f
+XCw_nodeb nodeb vss cparasitic c=80f
+XCw_xl    xl    vss cparasitic c=40f
+XCw_xb    xb    vss cparasitic c=40f
+XCw_hx    hx    vss cparasitic c=30f
+XCw_bp    bp    vss cparasitic c=60f
+XCw_lp    lp    vss cparasitic c=60f
+XCw_hp    hp    vss cparasitic c=60f
+XCw_br    br    vss cparasitic c=60f
+.ends loop_network
+
+* ---------------------------------------------------------------
+* Supply, bias and vref
+* ---------------------------------------------------------------
+Vdd  vdd 0 {vdd}
+Ven  en  0 {vdd}
+Venb enb 0 0
+Xbias en enb vbn vbp vcn vcp vdd 0 bias_gen
+
+* stiff divider, 0.55 V at 1.2 V
+XRv1 vdd  vref 0 rppd w=1u l=250u
+XRv2 vref 0    0 rppd w=1u l=208u
+XCv  vref 0    cap_cmim w=40u l=40u
+
+* ---------------------------------------------------------------
+* Four copies, one follower opened in each
+* ---------------------------------------------------------------
+* The opened xs takes its dc from x through 1 GH and the test signal
+* through 1 F.
+Xnet_s sum_s xb_s xl_s hx_s xo_s xb_s xl_s hx_s vref
++ en enb vbn vbp vcn vcp vdd 0 loop_network
+Lo_s sum_s xo_s 1g
+Co_s xo_s  ac_s 1
+Va_s ac_s  0    dc 0 ac 1
+
+Xnet_b sum_b xb_b xl_b hx_b sum_b xo_b xl_b hx_b vref
++ en enb vbn vbp vcn vcp vdd 0 loop_network
+Lo_b xb_b xo_b 1g
+Co_b xo_b ac_b 1
+Va_b ac_b 0    dc 0 ac 1
+
+Xnet_l sum_l xb_l xl_l hx_l sum_l xb_l xo_l hx_l vref
++ en enb vbn vbp vcn vcp vdd 0 loop_network
+Lo_l xl_l xo_l 1g
+Co_l xo_l ac_l 1
+Va_l ac_l 0    dc 0 ac 1
+
+Xnet_h sum_h xb_h xl_h hx_h sum_h xb_h xl_h xo_h vref
++ en enb vbn vbp vcn vcp vdd 0 loop_network
+Lo_h hx_h xo_h 1g
+Co_h xo_h ac_h 1
+Va_h ac_h 0    dc 0 ac 1
+
+.control
+save v(sum_s) v(xo_s) v(xb_b) v(xo_b) v(xl_l) v(xo_l) v(hx_h) v(xo_h)
+ac dec 40 10 1g
+
+* return ratios
+let t_s = -v(sum_s)/v(xo_s)
+let t_b = -v(xb_b)/v(xo_b)
+let t_l = -v(xl_l)/v(xo_l)
+let t_h = -v(hx_h)/v(xo_h)
+
+* The return ratio also holds the filter's own loops, which pass 0 dB
+* near f0, so the margin is read at the last crossing and wrapped
+* into +-180 deg.
+let pm_deg = 360
+foreach pos s b l h
+  let db_$pos = db(t_$pos)
+  let ph_$pos = 180/pi*cph(t_$pos)
+  meas ac fc_$pos when db_$pos=0 fall=last
+  meas ac phc_$pos find ph_$pos at=fc_$pos
+  let pm = 180 + phc_$pos
+  let pm_{$pos}_deg = pm - 360*floor((pm + 180)/360)
+  let fc_{$pos}_mhz = fc_$pos/1e6
+  let pm_deg = min(pm_deg, pm_{$pos}_deg)
+end
+
+echo "pm_s_deg = $&pm_s_deg"
+echo "pm_b_deg = $&pm_b_deg"
+echo "pm_l_deg = $&pm_l_deg"
+echo "pm_h_deg = $&pm_h_deg"
+echo "fc_s_mhz = $&fc_s_mhz"
+echo "fc_b_mhz = $&fc_b_mhz"
+echo "fc_l_mhz = $&fc_l_mhz"
+echo "fc_h_mhz = $&fc_h_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

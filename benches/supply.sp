@@ -1,0 +1,41 @@
+supply: supply current at typical with the clock running
+* ---------------------------------------------------------------
+* supply.sp  average supply current, logic as cell transistors
+* ---------------------------------------------------------------
+.include benches/common/fixture.spice
+.include build/logic/test_sequencer.spice
+.include cells/biquad_core.spice
+.option num_threads=1 method=gear reltol=1e-4
+
+* ---------------------------------------------------------------
+* Supply, inputs and loads
+* ---------------------------------------------------------------
+Vdd   vdd    0 {vdd}
+Ven   en_s   0 {vdd}
+Ren   en_s   en 200
+Vtest test_s 0 0
+Rtest test_s test 200
+Vclk  clk_s  0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+Rclk  clk_s  clk 200
+
+Isig norton 0 dc 0
+Xsource norton iin source_network
+
+Xdut iin bp lp hp br en test clk
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vdd 0 biquad_core
+Xload_bp bp mirror_load
+Xload_lp lp mirror_load
+Xload_hp hp mirror_load
+Xload_br br mirror_load
+Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
+
+.control
+save i(vdd)
+tran 10n 40u 0 50n
+
+* 20 clock periods after the reset delay has run out
+meas tran supply_avg avg i(vdd) from=20u to=40u
+let idd_ua = -supply_avg*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,88 @@
+test_mode: f0 read from the test count against the small-signal f0
+* ---------------------------------------------------------------
+* test_mode.sp  test oscillation counted by the sequencer
+* ---------------------------------------------------------------
+.include benches/common/fixture.spice
+.include benches/logic/test_sequencer_cosim.spice
+.include cells/biquad_core.spice
+.option num_threads=1 method=gear reltol=1e-4
+
+* ---------------------------------------------------------------
+* Supply, inputs and loads
+* ---------------------------------------------------------------
+Vdd   vdd    0 {vdd}
+* test is set before en rises at 5 us
+Ven   en_s   0 pwl(0 0 5u 0 5.005u {vdd} 1 {vdd})
+Ren   en_s   en 200
+Vtest test_s 0 0
+Rtest test_s test 200
+Vclk  clk_s  0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+Rclk  clk_s  clk 200
+
+Isig norton 0 dc 0 ac 1
+Xsource norton iin source_network
+
+Xdut iin bp lp hp br en test clk
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vdd 0 biquad_core
+Xload_bp bp mirror_load
+Xload_lp lp mirror_load
+Xload_hp hp mirror_load
+Xload_br br mirror_load
+Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
+
+.control
+save i(v.xload_bp.vsense) v(xdut.nodea) v(xdut.vref) v(done)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
+let supply = @vdd[dc]
+
+* ---------------------------------------------------------------
+* Normal-mode f0, test low and en high
+* ---------------------------------------------------------------
+alter @ven[pwl] = [ 0 $&supply 5u $&supply 5.005u $&supply 1 $&supply ]
+ac dec 1000 10k 200k
+let gain_db = db(i(v.xload_bp.vsense))
+meas ac peak_db max gain_db
+let edge_db = peak_db - 3.0103
+meas ac f_low  when gain_db=$&edge_db rise=1
+meas ac f_high when gain_db=$&edge_db fall=1
+let f0 = sqrt(f_low*f_high)
+set f0_value = "$&f0"
+let f0_khz = f0/1e3
+echo "ac_f0_khz = $&f0_khz"
+
+* ---------------------------------------------------------------
+* Test sequence from the en-low operating point
+* ---------------------------------------------------------------
+alter @ven[pwl] = [ 0 0 5u 0 5.005u $&supply 1 $&supply ]
+alter @vtest[dc] = $&supply
+tran 20n 800u 0 50n
+
+let f0 = $f0_value
+meas tran t_done when v(done)=$&supply/2 rise=1
+let last = length(v(done)) - 1
+let count = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  let level = v(c{$bit})
+  if level[last] > supply/2
+    let count = count + weight
+  end
+  let weight = 2*weight
+end
+echo "count = $&count"
+
+* eight oscillation periods of the 1 MHz clock
+let f_test = 8/(count*1u)
+let f_test_khz = f_test/1e3
+let f_error_pct = 100*abs(f_test - f0)/f0
+echo "f_test_khz = $&f_test_khz"
+echo "f_error_pct = $&f_error_pct"
+
+* node A swing over the counted periods
+let swing_a = abs(v(xdut.nodea) - v(xdut.vref))
+let t_start = t_done - 8/f0
+meas tran peak_a max swing_a from=$&t_start to=$&t_done
+let peak_a_count_mv = peak_a*1e3
+echo "peak_a_count_mv = $&peak_a_count_mv"
+.endc
+.end

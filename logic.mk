@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------
+# logic.mk  test sequencer netlists under build/logic
+# ---------------------------------------------------------------
+LOGIC_DIR     := build/logic
+LOGIC_RTL     := rtl/test_sequencer.sv
+LOGIC_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LOGIC_PORTS   := clk rst_n test cmp loop_close cmp_clk_en \
+                 count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 \
+                 done vddl vss
+LOGIC_ROOT    := $(abspath .)
+
+.PHONY: logic logic_synth logic_cosim
+
+logic: $(LOGIC_DIR)/test_sequencer.spice $(LOGIC_DIR)/test_sequencer.vvp $(LOGIC_DIR)/test_sequencer_cosim.spice
+
+logic_synth: $(LOGIC_DIR)/test_sequencer.spice
+
+logic_cosim: $(LOGIC_DIR)/test_sequencer.vvp $(LOGIC_DIR)/test_sequencer_cosim.spice
+
+# ---------------------------------------------------------------
+# Transistor form
+# ---------------------------------------------------------------
+$(LOGIC_DIR)/test_sequencer_synth.json: $(LOGIC_RTL) scripts/synth_logic.tcl
+	@mkdir -p $(LOGIC_DIR)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/synth.log -c scripts/synth_logic.tcl
+
+$(LOGIC_DIR)/test_sequencer.spice: $(LOGIC_DIR)/test_sequencer_synth.json scripts/logic_spice.py
+	python3 scripts/logic_spice.py $< $(LOGIC_CELLS) $@ --ports "$(LOGIC_PORTS)"
+
+# ---------------------------------------------------------------
+# Co-simulation form
+# ---------------------------------------------------------------
+$(LOGIC_DIR)/test_sequencer.vvp: $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -o $@ $<
+
+# The committed subcircuit names its compiled file under $$ROOT, which
+# signoff replaces. This copy has the path filled in for plain ngspice.
+$(LOGIC_DIR)/test_sequencer_cosim.spice: benches/logic/test_sequencer_cosim.spice
+	@mkdir -p $(LOGIC_DIR)
+	sed 's|$$ROOT|$(LOGIC_ROOT)|g' $< > $@
