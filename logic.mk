@@ -11,11 +11,11 @@ LOGIC_ROOT    := $(abspath .)
 
 .PHONY: logic logic_synth logic_cosim
 
-logic: $(LOGIC_DIR)/test_sequencer.spice $(LOGIC_DIR)/test_sequencer.vvp $(LOGIC_DIR)/test_sequencer_cosim.spice
+logic: $(LOGIC_DIR)/test_sequencer.spice $(LOGIC_DIR)/test_sequencer.so $(LOGIC_DIR)/test_sequencer_cosim.spice
 
 logic_synth: $(LOGIC_DIR)/test_sequencer.spice
 
-logic_cosim: $(LOGIC_DIR)/test_sequencer.vvp $(LOGIC_DIR)/test_sequencer_cosim.spice
+logic_cosim: $(LOGIC_DIR)/test_sequencer.so $(LOGIC_DIR)/test_sequencer_cosim.spice
 
 # ---------------------------------------------------------------
 # Transistor form
@@ -30,9 +30,18 @@ $(LOGIC_DIR)/test_sequencer.spice: $(LOGIC_DIR)/test_sequencer_synth.json script
 # ---------------------------------------------------------------
 # Co-simulation form
 # ---------------------------------------------------------------
-$(LOGIC_DIR)/test_sequencer.vvp: $(LOGIC_RTL)
+# Verilator through ngspice's vlnggen script. Icarus (ivlng) is not used:
+# it lets one ngspice process run only one analysis, and test_mode runs
+# an .ac and a transient. vlnggen names its output after the source, so
+# the source is copied to a .v of the module's name first.
+VLNGGEN := $(shell ngspice_root=$$(dirname $$(dirname $$(command -v ngspice))); echo $$ngspice_root/share/ngspice/scripts/vlnggen)
+
+$(LOGIC_DIR)/test_sequencer.so: $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_DIR)
-	iverilog -o $@ $<
+	cp $< $(LOGIC_DIR)/test_sequencer.v
+	cd $(LOGIC_DIR) && rm -rf test_sequencer_obj_dir && \
+	  ngspice -b -p $(VLNGGEN) test_sequencer.v > vlnggen.log 2>&1 </dev/null
+	@test -s $@ || { echo "logic.mk: vlnggen made no $@ (see $(LOGIC_DIR)/vlnggen.log)"; exit 1; }
 
 # The committed subcircuit names its compiled file under $$ROOT, which
 # signoff replaces. This copy has the path filled in for plain ngspice.

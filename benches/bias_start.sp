@@ -91,6 +91,11 @@ let ramp_us   = (lastb - 1.01m)*1e6
 if ramp_us lt 0
   let ramp_us = 0
 end
+
+* a ramp copy that never reached the enabled current has not started
+if abs(finalb/finala - 1) gt 0.01
+  let ramp_us = (1.4m - 1.01m)*1e6
+end
 let start_us  = enable_us
 if ramp_us gt enable_us
   let start_us = ramp_us

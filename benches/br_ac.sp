@@ -45,15 +45,15 @@ Vfka fka fvref dc 0 ac 1
 Vfkb fkb fvref dc 0 ac 1
 Vfsum fsum fvref 0
 
-XfconvB fvref fxb fxb fzb fzb7 fzb1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii ix=2 itail=1 cc=2
-XfrB fxb fxrb 0 rppd w=10u l=3924u
+XfconvB fvref fxb fxb fzb fzb7 fzb1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii ix=2 itail=1 cc=1
+XfrB fxb fxrb 0 rppd w=10u l=3726u
 Vfxb fxrb fvref 0
 Vfzb fzb fvref dc 0 ac 1
 Xfzb7 fzb7 mirror_load
 Xfzb1 fzb1 mirror_load
 
-XfconvS fvref fxs fxs fzs fzs7 fzs1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii ix=3.6 itail=1.5 cc=2
-XfrS fxs fxrs 0 rppd w=10u l=1962u
+XfconvS fvref fxs fxs fzs fzs7 fzs1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii ix=3.6 itail=1.5 cc=3
+XfrS fxs fxrs 0 rppd w=10u l=1863u
 Vfxs fxrs fvref 0
 Vfzs fzs fvref dc 0 ac 1
 Xfzs7 fzs7 mirror_load

@@ -15,7 +15,7 @@ loop: phase margin of the y-to-x followers in the filter
 * follower and close the other three outside.
 .subckt loop_network sum xb xl hx xss xsb xsl xsh vref
 + en enb vbn vbp vcn vcp vdd vss
-.param runit_l=327u cunit=46.19u
+.param runit_l=310.5u cunit=46.19u
 
 *              y     x    xs   zp    zm7   zm1
 Xsummer        vref  sum  xss  nodeb hx    hx

@@ -55,7 +55,9 @@ echo "ac_f0_khz = $&f0_khz"
 * ---------------------------------------------------------------
 alter @ven[pwl] = [ 0 0 5u 0 5.005u $&supply 1 $&supply ]
 alter @vtest[dc] = $&supply
-tran 20n 800u 0 50n
+* a 50 ns step limit stalls the solver at the first clock edge after
+* reset (timestep too small), so steps are held to 20 ns
+tran 20n 800u 0 20n
 
 let f0 = $f0_value
 meas tran t_done when v(done)=$&supply/2 rise=1

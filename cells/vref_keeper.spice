@@ -31,39 +31,30 @@ XCRL  vref vss  cap_cmim w=84u l=84u
 XCRH  vdd  vref cap_cmim w=79u l=79u
 
 * ---------------------------------------------------------------
-* Hold divider, matched to the vref divider
+* Hold buffer
 * ---------------------------------------------------------------
-XMH15  h14   h14   vdd   vdd   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH14  h13   h13   h14   h14   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH13  h12   h12   h13   h13   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH12  h11   h11   h12   h12   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH11  h10   h10   h11   h11   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH10  h9    h9    h10   h10   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH9   h8    h8    h9    h9    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH8   htap  htap  h8    h8    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH7   h6    h6    htap  htap  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH6   h5    h5    h6    h6    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH5   h4    h4    h5    h5    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH4   h3    h3    h4    h4    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH3   h2    h2    h3    h3    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH2   h1    h1    h2    h2    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH1   vss   vss   h1    h1    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCHL  htap vss  cap_cmim w=27u l=27u
-XCHH  vdd  htap cap_cmim w=25u l=25u
-
-* ---------------------------------------------------------------
-* Hold buffer, class AB at twice the divider current
-* ---------------------------------------------------------------
-XMB1  na   h14  vdd  vdd  sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XMB2  nd   h14  vdd  vdd  sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XMND  nd   nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Unity-gain follower of vref on a separate line, so the electrode
+* current that reaches sum while en is low never lands on vref or its
+* bypass. Its tail is four times the divider current, mirrored from the
+* top diode, and it never turns off. An open-loop class-AB buffer was
+* tried first and held 65 mV high, because its n and p gate voltages do
+* not cancel at picoamperes.
+XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2  nd    r14  vdd  vdd  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB3  nd    r14  vdd  vdd  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB4  nd    r14  vdd  vdd  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMND  nd    nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * long sink to curb the drain-induced current rise of this kit
-XMB3  nb   nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMQ1  vss  htap na   na   sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMQ2  vdd  htap nb   vss  sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* XMQ3 is three fingers to cancel the n/p Vgs offset of the loop
-XMQ3  vdd  na   hold vss  sg13_lv_nmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XMQ4  vss  nb   hold hold sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHT  htail nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* large pair and long mirror for a few mV of offset in weak inversion.
+* The output-side device is three times wider because the output pMOS,
+* at 0.6 V more drain voltage than its diode, carries about three times
+* the diode's current in this kit, which held hold 23 mV high.
+XMHP  hm    vref htail vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMHN  hold  hold htail vss sg13_lv_nmos w=12u l=4u ng=3 as=3.06p ad=3.06p ps=18.4u pd=18.4u
+XMHD  hm    hm   vdd  vdd  sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHO  hold  hm   vdd  vdd  sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCHL  hold  vss  cap_cmim w=27u l=27u
 
 * ---------------------------------------------------------------
 * Keepers, closed while en is low
@@ -101,9 +92,9 @@ XMPB  pbias runb vdd vdd  sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u 
 XMNB  pbias pbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Error amplifier. The sum-side pair is 4/3 wider, so the regulator
-* stops about 10 mV below htap and the keeper never fights it.
+* stops about 10 mV below vref and the keeper never fights it.
 XMT   ntail pbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMA   gate  htap ntail vss sg13_lv_nmos w=3u l=1u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMA   gate  vref ntail vss sg13_lv_nmos w=3u l=1u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 XMS   nmir  sum  ntail vss sg13_lv_nmos w=4u l=1u ng=4 as=0.85p ad=0.68p ps=6.7u pd=5.36u
 XMLD  nmir  nmir vdd vdd  sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLM  gate  nmir vdd vdd  sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

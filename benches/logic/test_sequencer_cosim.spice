@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------
 * test_sequencer_cosim.spice  test sequencer run by Icarus Verilog
 * ---------------------------------------------------------------
-* Compile first with make -f logic.mk logic_cosim. signoff replaces
+* Compile first with make logic_cosim (Verilator through vlnggen). signoff replaces
 * $ROOT with the project root in every deck and included file, so the
 * compiled file is found from any run folder. For plain ngspice runs,
 * include build/logic/test_sequencer_cosim.spice instead, which the
@@ -20,13 +20,12 @@ Ain [clk rst_n test cmp] [clk_d rst_n_d test_d cmp_d] to_logic
 * ---------------------------------------------------------------
 * Verilog model
 * ---------------------------------------------------------------
-* Inputs and outputs follow the module's port order, and a bus enters
-* most significant bit first.
+* Verilator orders the inputs as the module declares them, and the
+* outputs one-bit ports first, then the bus most significant bit first.
 Aseq [clk_d rst_n_d test_d cmp_d]
-+ [loop_close_d cmp_clk_en_d count9_d count8_d count7_d count6_d count5_d
-+  count4_d count3_d count2_d count1_d count0_d done_d] sequencer
-.model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/logic/test_sequencer.vvp"] delay=300p
++ [loop_close_d cmp_clk_en_d done_d count9_d count8_d count7_d count6_d
++  count5_d count4_d count3_d count2_d count1_d count0_d] sequencer
+.model sequencer d_cosim simulation="$ROOT/build/logic/test_sequencer.so" delay=300p
 
 * ---------------------------------------------------------------
 * Outputs
@@ -37,7 +36,7 @@ Aout [loop_close_d cmp_clk_en_d count0_d count1_d count2_d count3_d count4_d
 + count5_d count6_d count7_d count8_d count9_d done_d]
 + [loop_close_o cmp_clk_en_o count0_o count1_o count2_o count3_o count4_o
 + count5_o count6_o count7_o count8_o count9_o done_o] to_pins
-.model to_pins dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=2n t_fall=2n
+.model to_pins dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
 
 Rloop_close loop_close_o loop_close 2k
 Rcmp_clk_en cmp_clk_en_o cmp_clk_en 2k

@@ -1,0 +1,107 @@
+enable_tone: settling from enable after a tone during power-down
+* ---------------------------------------------------------------
+* enable_tone.sp  enable settling after an electrode tone
+* ---------------------------------------------------------------
+.include benches/common/fixture.spice
+.include benches/logic/test_sequencer_cosim.spice
+.include cells/biquad_core.spice
+.option num_threads=1 method=gear reltol=1e-4
+
+* ---------------------------------------------------------------
+* Supply, inputs and loads
+* ---------------------------------------------------------------
+Vdd   vdd    0 {vdd}
+* en rises at 500 us, where sum is furthest from vref
+Ven   en_s   0 pwl(0 0 500u 0 500.005u {vdd} 1 {vdd})
+Ren   en_s   en 200
+Vtest test_s 0 0
+Rtest test_s test 200
+Vclk  clk_s  0 0
+Rclk  clk_s  clk 200
+
+* A 1 uA electrode tone at 5 kHz while en is low. It stops at its
+* zero crossing as en rises, so the outputs settle to quiescent values.
+Bsig norton 0 i = 1u*sin(2*3.141592653589793*5k*time)*(time < 500u)
+Xsource norton iin source_network
+
+Xdut iin bp lp hp br en test clk
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vdd 0 biquad_core
+Xload_bp bp mirror_load
+Xload_lp lp mirror_load
+Xload_hp hp mirror_load
+Xload_br br mirror_load
+Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
+
+.control
+save i(v.xload_bp.vsense) i(v.xload_lp.vsense) i(v.xload_hp.vsense) i(v.xload_br.vsense) v(iin) v(xdut.vref)
+let supply = @vdd[dc]
+
+* ---------------------------------------------------------------
+* Final values from an en-high operating point
+* ---------------------------------------------------------------
+alter @ven[pwl] = [ 0 $&supply 500u $&supply 500.005u $&supply 1 $&supply ]
+op
+let value = i(v.xload_bp.vsense)
+set final_bp = "$&value"
+let value = i(v.xload_lp.vsense)
+set final_lp = "$&value"
+let value = i(v.xload_hp.vsense)
+set final_hp = "$&value"
+let value = i(v.xload_br.vsense)
+set final_br = "$&value"
+let value = v(iin)
+echo "sum_en_high_v = $&value"
+
+* ---------------------------------------------------------------
+* En-low operating point and the enable transient
+* ---------------------------------------------------------------
+alter @ven[pwl] = [ 0 0 500u 0 500.005u $&supply 1 $&supply ]
+op
+let value = v(iin)
+echo "sum_en_low_v = $&value"
+
+tran 20n 800u 0 100n
+let t_en = 500u
+let t_end = 800u
+
+* sum's excursion from vref under the tone, and vref's own
+let sum_offset = abs(v(iin) - v(xdut.vref))
+meas tran sum_peak max sum_offset from=100u to=500u
+let sum_peak_mv = sum_peak*1e3
+echo "sum_peak_mv = $&sum_peak_mv"
+meas tran vref_min min v(xdut.vref) from=100u to=500u
+meas tran vref_max max v(xdut.vref) from=100u to=500u
+let vref_move_mv = (vref_max - vref_min)*1e3
+echo "vref_move_mv = $&vref_move_mv"
+
+* time of the last excursion beyond 1% of the final current
+let fin_bp = $final_bp
+let fin_lp = $final_lp
+let fin_hp = $final_hp
+let fin_br = $final_br
+let cur_bp = i(v.xload_bp.vsense)
+let cur_lp = i(v.xload_lp.vsense)
+let cur_hp = i(v.xload_hp.vsense)
+let cur_br = i(v.xload_br.vsense)
+let worst = 0
+foreach pin bp lp hp br
+  let error = abs(cur_{$pin}/fin_{$pin} - 1)
+  let last_error = error[length(error) - 1]
+  if last_error >= 0.01
+    let settle = t_end - t_en
+  else
+    meas tran t_cross when error=0.01 cross=last
+    let settle = t_cross - t_en
+  end
+  let settle_pin_us = settle*1e6
+  let final_ua = fin_{$pin}*1e6
+  echo "settle_{$pin}_us = $&settle_pin_us"
+  echo "final_{$pin}_ua = $&final_ua"
+  if settle > worst
+    let worst = settle
+  end
+end
+let settle_us = worst*1e6
+echo "settle_us = $&settle_us"
+.endc
+.end

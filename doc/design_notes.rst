@@ -1,0 +1,216 @@
+======================================
+drystone-biquad design notes
+======================================
+
+1 Scope
+=======
+
+These notes keep each design failure met while the first transistor
+circuit was built, with its cause and its fix. Figures name the run that
+gave them. "signoff sim" runs are single benches of
+``signoff/biquad.toml`` on the schematic, at the corner given. Block runs
+were made outside sign-off on a bench of the block alone, and are not
+repeated in CI.
+
+2 Kit behaviour
+===============
+
+2.1 Width scaling of bias devices
+---------------------------------
+
+A single wide finger does not carry the current that its width predicts.
+An nMOS w=16u l=2u on vbn carried 1.9 times the current of four w=4u
+devices, and a pMOS w=28.8u on vbp carried 0.85 uA where 3.5 uA was
+expected (block runs of bias_gen and iq_source at tt). The threshold of
+the kit's devices depends strongly on finger width. Every mirror copy is
+therefore built from fingers close to the reference finger (4 um nMOS,
+8 um pMOS) with ng, in every cell.
+
+2.2 nMOS output conductance
+---------------------------
+
+An nMOS w=4u l=2u carries 1.0 uA at 0.24 V and 1.2 uA at 0.6 V of drain
+voltage. The first vcp generator mirrored the core into a 0.6 V drain
+and its drop came out 0.28 V to 0.45 V over corners. Its sink is now
+cascoded from vcn, and vcn is made from the core alone.
+
+The same effect sets the z+ output conductance of do_ccii (section 4.1)
+and the offset of the keeper's hold follower (section 5.2).
+
+2.3 Picoampere devices
+----------------------
+
+One element of the vref divider carries 0.5 pA at slow_cold, 14 pA at tt
+and 0.5 nA at fast_hot. A device that must be controlled at such a level
+cannot be an open-loop n/p pair, because the n and p gate voltages do not
+track (section 5.2).
+
+3 Simulator behaviour
+=====================
+
+3.1 One analysis with Icarus
+----------------------------
+
+The Icarus form of d_cosim (``ivlng``) runs one analysis per ngspice
+process, and a second one stops with "This VVP simulation has already
+run", also after ``reset``. The test_mode and enable benches need an
+operating point or an .ac before their transient. The sequencer is
+therefore co-simulated through Verilator (vlnggen), which allows several
+analyses in one process. Verilator orders the outputs with the one-bit
+ports first and the bus most significant bit first.
+
+3.2 Step limit in test_mode
+---------------------------
+
+With a 50 ns step limit, test_mode stopped at 8.50 us, on the first
+clock edge after reset, with "timestep too small" (signoff sim, tt). A
+20 ns limit runs through. The cause inside the solver was not found.
+
+3.3 Scalars between analyses
+----------------------------
+
+Each analysis opens a new plot, so a vector made with ``let`` after one
+analysis is gone after the next. Values that a later analysis needs are
+passed as variables (``set name = "$&vector"``).
+
+4 Conveyor
+==========
+
+4.1 Open figures of the first cut
+---------------------------------
+
+The do_ccii first cut meets its stability, tracking and supply targets
+and misses four of its own budget figures. These come from block runs
+at the three corners (ix = 3.6 uA, bias from bias_gen).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Budget
+   * - z+ output conductance, 0.4 V to 0.7 V (nS)
+     - 133
+     - 96
+     - 193
+     - 15
+   * - phase of alpha at 50 kHz, cc = 1 pF (mrad)
+     - 6.3
+     - 8.5
+     - 4.7
+     - 3
+   * - sigma of z- alpha, 10 seeds at tt (%)
+     - 1.09
+     -
+     -
+     - 0.5
+   * - supply, ix 3.6 / ix 2 (uA)
+     - 14.9 / 8.9
+     - 10.4 / 6.3
+     - 21.8 / 12.9
+     -
+
+The nMOS sink of z+ (l = 2u at 0.2 V) has about 2.5 uS of output
+conductance and its l = 0.5u cascode only about 22 of gain. A cascode of
+l = 1u only moved 133 nS to 107 nS, so a gain-boosted cascode is the
+likely fix. The Miller current of the compensation reaches x but not the
+z copies, which gives the alpha phase error. The z- mismatch is set by
+the l = 4u nMOS mirror units, and longer units would move the mirror pole
+below 20 MHz. In the whole circuit the notch still meets its row at tt
+(br_ac, section 6), so these stay open as budget misses.
+
+4.2 Summer phase margin
+-----------------------
+
+The summer follower had 49 degrees with cc = 2 pF, because its x node
+carries the 11 pF of the source and pad. The summer now has 3 pF and the
+other three conveyors 1 pF.
+
+4.3 Systematic offset
+---------------------
+
+The follower showed 2 mV to 3.6 mV of systematic x offset. The pMOS load
+of the input pair is now at the current density of the x driver
+(w = 4u times itail, l = 4u), and the offset is below 0.2 mV.
+
+4.4 Reading the phase margin
+----------------------------
+
+The return ratio broken at xs also contains the filter's own loops,
+which cross 0 dB near f0. The loop bench reads the phase margin at the
+last 0 dB crossing and wraps it into 0 to 360 degrees.
+
+5 Bias, reference and keepers
+=============================
+
+5.1 bias_gen
+------------
+
+The first core (W/L 24, l = 1u) left its nMOS diode at 67 mV of drain
+voltage at fast_hot, below weak-inversion saturation. The core is now
+W/L 2 (l = 2u, 4 um fingers). An early draft also deadlocked, because
+the vbn source was cascoded by vcp and the vcp sink sat on vbn. The vcp
+sink now mirrors the core directly.
+
+5.2 Hold line offset
+--------------------
+
+The first hold buffer of vref_keeper was an open diamond follower
+(n and p source followers in series) fed from a second divider. It held
+sum 65 mV above vref at tt with en low (signoff sim enable, tt:
+V(sum) 0.623 V with en low against 0.557 V with en high). Its devices
+ran at about 130 pA, where the n and p gate voltages do not cancel. The
+100 nF input capacitor then discharged through the source's 1 MOhm after
+enable, and lp and br had not settled after 300 us.
+
+The hold line is now a unity-gain follower of vref itself (an nMOS pair
+with a pMOS mirror, tail at four times the divider current). A plain
+follower of this kind still held 23 mV high at tt and 26 mV at fast_hot,
+because its output pMOS, with about 0.6 V more drain voltage than the
+diode, carries about three times the diode's current. The output-side
+input device is three times wider, which leaves 3 mV at tt, 2 mV at
+fast_hot and 2 mV at slow_cold (block runs of vref_keeper with en low).
+With it, enable settles in 40 us at tt (signoff sim enable, tt).
+
+5.3 Precharge
+-------------
+
+The first busy flag of the precharge tripped at 20 nA and then hung at
+mid-level drawing 6 uA for 10 ms, because the replica fought the latch.
+The replica is now four times the output with a current-limiting
+cascode. At fast_hot the power-up kick was lost, and a larger kick
+capacitor and a capacitor on busyb fixed it.
+
+5.4 iq_source switch
+--------------------
+
+An nMOS power-down switch at the pin lost the current at slow_cold for
+pins near 0.6 V, where its gate drive fell under 0.5 V. The switch is a
+pMOS on enb between the source and its cascode.
+
+6 Filter
+========
+
+6.1 Resistor body capacitance
+-----------------------------
+
+The rppd model carries the poly-to-substrate capacitance at its body
+terminal. With every unit's body at vss, the body current of the driven
+end of R2 entered the x current of B and was copied into node A, and
+that of R1 into br. The first whole circuit gave Q = 1.89, a band-pass
+gain at f0 of -0.65 dB and a notch of 18.4 dB (schematic, tt). The
+units nearest each x end now lie over an n-well tied to the node that
+the conveyor follows (3 of 6 units of R1 on node A, 5 of 12 units of R2
+on node B). That current then nets to zero at the copied ends and lands
+on the capacitor nodes. The notch became 30.5 dB and the gain at f0
+-0.09 dB (schematic, tt, before the f0 retune below).
+
+6.2 f0 centring
+---------------
+
+With 327 um resistor units f0 came out at 46.2 kHz at tt, below the
+48.6 kHz centre that the corner window needs. The wire and well loads
+on the schematic lower f0 by about 5%. The units are now 310.5 um long,
+which gives 48.6 kHz (signoff sim bp_ac, tt).
