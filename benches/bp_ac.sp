@@ -12,11 +12,11 @@ bp_ac: band-pass centre frequency and quality factor
 * ---------------------------------------------------------------
 Vdd   vdd    0 {vdd}
 Ven   en_s   0 {vdd}
-Ren   en_s   en 200
+Xen   en_s   en digital_pin
 Vtest test_s 0 0
-Rtest test_s test 200
+Xtest test_s test digital_pin
 Vclk  clk_s  0 0
-Rclk  clk_s  clk 200
+Xclk  clk_s  clk digital_pin
 
 Isig norton 0 dc 0 ac 1
 Xsource norton iin source_network

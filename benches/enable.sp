@@ -13,11 +13,11 @@ enable: output quiescent currents settling from enable
 Vdd   vdd    0 {vdd}
 * en rises at 10 us
 Ven   en_s   0 pwl(0 0 10u 0 10.005u {vdd} 1 {vdd})
-Ren   en_s   en 200
+Xen   en_s   en digital_pin
 Vtest test_s 0 0
-Rtest test_s test 200
+Xtest test_s test digital_pin
 Vclk  clk_s  0 0
-Rclk  clk_s  clk 200
+Xclk  clk_s  clk digital_pin
 
 Isig norton 0 dc 0
 Xsource norton iin source_network

@@ -13,11 +13,11 @@ enable_tone: settling from enable after a tone during power-down
 Vdd   vdd    0 {vdd}
 * en rises at 500 us, where sum is furthest from vref
 Ven   en_s   0 pwl(0 0 500u 0 500.005u {vdd} 1 {vdd})
-Ren   en_s   en 200
+Xen   en_s   en digital_pin
 Vtest test_s 0 0
-Rtest test_s test 200
+Xtest test_s test digital_pin
 Vclk  clk_s  0 0
-Rclk  clk_s  clk 200
+Xclk  clk_s  clk digital_pin
 
 * A 1 uA electrode tone at 5 kHz while en is low. It stops at its
 * zero crossing as en rises, so the outputs settle to quiescent values.

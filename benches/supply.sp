@@ -12,11 +12,11 @@ supply: supply current at typical with the clock running
 * ---------------------------------------------------------------
 Vdd   vdd    0 {vdd}
 Ven   en_s   0 {vdd}
-Ren   en_s   en 200
+Xen   en_s   en digital_pin
 Vtest test_s 0 0
-Rtest test_s test 200
+Xtest test_s test digital_pin
 Vclk  clk_s  0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-Rclk  clk_s  clk 200
+Xclk  clk_s  clk digital_pin
 
 Isig norton 0 dc 0
 Xsource norton iin source_network

@@ -5,7 +5,7 @@ test_mode: f0 read from the test count against the small-signal f0
 .include benches/common/fixture.spice
 .include benches/logic/test_sequencer_cosim.spice
 .include cells/biquad_core.spice
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=1e-3 abstol=1e-13
 
 * ---------------------------------------------------------------
 * Supply, inputs and loads
@@ -13,11 +13,11 @@ test_mode: f0 read from the test count against the small-signal f0
 Vdd   vdd    0 {vdd}
 * test is set before en rises at 5 us
 Ven   en_s   0 pwl(0 0 5u 0 5.005u {vdd} 1 {vdd})
-Ren   en_s   en 200
+Xen   en_s   en digital_pin
 Vtest test_s 0 0
-Rtest test_s test 200
+Xtest test_s test digital_pin
 Vclk  clk_s  0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-Rclk  clk_s  clk 200
+Xclk  clk_s  clk digital_pin
 
 Isig norton 0 dc 0 ac 1
 Xsource norton iin source_network
@@ -55,9 +55,12 @@ echo "ac_f0_khz = $&f0_khz"
 * ---------------------------------------------------------------
 alter @ven[pwl] = [ 0 0 5u 0 5.005u $&supply 1 $&supply ]
 alter @vtest[dc] = $&supply
-* a 50 ns step limit stalls the solver at the first clock edge after
-* reset (timestep too small), so steps are held to 20 ns
-tran 20n 800u 0 20n
+* The count needs only a few parts in 1e4 of the period, and every
+* clock edge costs steps, so reltol is 1e-3. abstol is below the
+* picoamperes of the vref divider. The run stops once done is up.
+let half_supply = supply/2
+stop when v(done) > $&half_supply
+tran 20n 800u 0 50n
 
 let f0 = $f0_value
 meas tran t_done when v(done)=$&supply/2 rise=1

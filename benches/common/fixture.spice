@@ -16,6 +16,17 @@ Cpad    iin    0    1p
 .ends source_network
 
 * ---------------------------------------------------------------
+* Digital input pin
+* ---------------------------------------------------------------
+* The driver's 200 Ohm and the pad's 1 pF. Without the pad capacitance
+* the pin nodes carry only gate charge, and the solver stalled on a
+* clock edge (timestep too small).
+.subckt digital_pin drive pin
+Rdrive drive pin 200
+Cpad   pin   0   1p
+.ends digital_pin
+
+* ---------------------------------------------------------------
 * Next-stage input mirror
 * ---------------------------------------------------------------
 * A long, narrow input device, so the pin sits at 0.36 V to 0.6 V over

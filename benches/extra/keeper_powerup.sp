@@ -10,7 +10,7 @@ keeper_powerup: input precharge after an all-zero power-up, en low
 * ---------------------------------------------------------------
 Vdd   vdd  0 pwl(0 0 10u 0 20u {vdd})
 Ven   en_s 0 0
-Ren   en_s en 200
+Xen   en_s en digital_pin
 XMI1  enb  en vdd vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMI2  enb  en 0   0   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

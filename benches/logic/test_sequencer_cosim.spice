@@ -14,6 +14,12 @@
 * ---------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------
+* input loads of the cell netlist: 20 flop clock pins on clk, 20 reset
+* pins on rst_n, a few gates on test and cmp, with their wiring
+XCclk   clk   vss cparasitic c=100f
+XCrst_n rst_n vss cparasitic c=60f
+XCtest  test  vss cparasitic c=10f
+XCcmp   cmp   vss cparasitic c=10f
 Ain [clk rst_n test cmp] [clk_d rst_n_d test_d cmp_d] to_logic
 .model to_logic adc_bridge in_low=0.5 in_high=0.7 rise_delay=100p fall_delay=100p
 
