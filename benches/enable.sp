@@ -30,6 +30,15 @@ Xload_hp hp mirror_load
 Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
+* The precharge flag is a latch that an operating point may find set.
+* Long after supply-up it is clear, so the en-low state starts there.
+.nodeset v(xdut.xkeeper.busy)=0
+
+* With en low the vref line and its keepers run on picoamperes at
+* slow_cold, which the default gmin of 1 pS per junction would swamp.
+* It also let no en-low operating point converge there.
+.option gmin=1e-14
+
 .control
 save i(v.xload_bp.vsense) i(v.xload_lp.vsense) i(v.xload_hp.vsense) i(v.xload_br.vsense) v(iin)
 let supply = @vdd[dc]

@@ -30,6 +30,10 @@ Xload_hp hp mirror_load
 Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
+* The precharge flag is a latch that an operating point may find set.
+* Long after supply-up it is clear, so the en-low state starts there.
+.nodeset v(xdut.xkeeper.busy)=0
+
 .control
 save i(v.xload_bp.vsense) v(xdut.nodea) v(xdut.vref) v(done)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)

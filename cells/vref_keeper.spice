@@ -8,22 +8,24 @@
 * ---------------------------------------------------------------
 * Fifteen equal subthreshold diodes give vref = 7/15 vdd at any corner.
 * Each sits in its own n-well with bulk on source so that every step
-* is equal.
-XMR15  r14   r14   vdd   vdd   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR14  r13   r13   r14   r14   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR13  r12   r12   r13   r13   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR12  r11   r11   r12   r12   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR11  r10   r10   r11   r11   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR10  r9    r9    r10   r10   sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR9   r8    r8    r9    r9    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR8   vref  vref  r8    r8    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR7   r6    r6    vref  vref  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR6   r5    r5    r6    r6    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR5   r4    r4    r5    r5    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR4   r3    r3    r4    r4    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR3   r2    r2    r3    r3    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR2   r1    r1    r2    r2    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMR1   vss   vss   r1    r1    sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* is equal. W/L = 50 sets about 40 pA at slow_cold, 1.4 nA at tt and
+* 50 nA at fast_hot. With 0.4 pA at slow_cold (W/L = 0.5) vref was
+* held by leakage and no operating point of the macro converged.
+XMR15  r14   r14   vdd   vdd   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR14  r13   r13   r14   r14   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR13  r12   r12   r13   r13   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR12  r11   r11   r12   r12   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR11  r10   r10   r11   r11   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR10  r9    r9    r10   r10   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR9   r8    r8    r9    r9    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR8   vref  vref  r8    r8    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR7   r6    r6    vref  vref  sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR6   r5    r5    r6    r6    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR5   r4    r4    r5    r5    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR4   r3    r3    r4    r4    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR3   r2    r2    r3    r3    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR2   r1    r1    r2    r2    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMR1   vss   vss   r1    r1    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
 
 * The 20 pF bypass is split in the divider ratio, so vref takes its
 * level with the supply instead of charging from picoamperes.
@@ -35,23 +37,21 @@ XCRH  vdd  vref cap_cmim w=79u l=79u
 * ---------------------------------------------------------------
 * Unity-gain follower of vref on a separate line, so the electrode
 * current that reaches sum while en is low never lands on vref or its
-* bypass. Its tail is four times the divider current, mirrored from the
-* top diode, and it never turns off. An open-loop class-AB buffer was
-* tried first and held 65 mV high, because its n and p gate voltages do
-* not cancel at picoamperes.
-XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB2  nd    r14  vdd  vdd  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB3  nd    r14  vdd  vdd  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB4  nd    r14  vdd  vdd  sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bypass. Its tail equals the divider current, mirrored from the top
+* diode by a copy of it, and it never turns off. A third of it left
+* hold 19 mV high at slow_cold under the leakage of the held nodes. An
+* open-loop class-AB buffer was tried first and held 65 mV high,
+* because its n and p gate voltages do not cancel at picoamperes.
+XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
 XMND  nd    nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * long sink to curb the drain-induced current rise of this kit
 XMHT  htail nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * large pair and long mirror for a few mV of offset in weak inversion.
-* The output-side device is three times wider because the output pMOS,
-* at 0.6 V more drain voltage than its diode, carries about three times
-* the diode's current in this kit, which held hold 23 mV high.
+* The output-side device is twice as wide because the output pMOS, at
+* 0.4 V more drain voltage than its diode, carries about twice the
+* diode's current in this kit. Equal devices held hold 23 mV high.
 XMHP  hm    vref htail vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMHN  hold  hold htail vss sg13_lv_nmos w=12u l=4u ng=3 as=3.06p ad=3.06p ps=18.4u pd=18.4u
+XMHN  hold  hold htail vss sg13_lv_nmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u
 XMHD  hm    hm   vdd  vdd  sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHO  hold  hm   vdd  vdd  sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCHL  hold  vss  cap_cmim w=27u l=27u
