@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build filter test signoff tracking powerup clean
+.PHONY: all build filter test signoff tracking powerup crossings clean
 
 all: build
 
@@ -38,9 +38,17 @@ signoff: build
 tracking: build
 	scripts/run_extra.sh benches/extra/ccii_tracking.sp slow_cold build/extra/tracking
 
-# enable after an all-zero power-up
+# precharge of sum after an all-zero power-up, at the three corners
 powerup: build
-	scripts/run_extra.sh benches/extra/enable_powerup.sp tt build/extra/powerup
+	for corner in tt slow_cold fast_hot; do \
+	  scripts/run_extra.sh benches/extra/keeper_powerup.sp $$corner build/extra/powerup_$$corner || exit 1; \
+	done
+
+# f0 at the crossings of passive corners with temperature and supply
+crossings: build
+	for corner in fast_hot_wcs slow_cold_bcs; do \
+	  scripts/run_extra.sh benches/bp_ac.sp $$corner build/extra/crossings_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

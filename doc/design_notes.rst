@@ -59,14 +59,30 @@ therefore co-simulated through Verilator (vlnggen), which allows several
 analyses in one process. Verilator orders the outputs with the one-bit
 ports first and the bus most significant bit first.
 
-3.2 Step limit in test_mode
----------------------------
+3.2 Stalls on clock edges
+-------------------------
 
-With a 50 ns step limit, test_mode stopped at 8.50 us, on the first
-clock edge after reset, with "timestep too small" (signoff sim, tt). A
-20 ns limit runs through. The cause inside the solver was not found.
+With 50 ns and 20 ns step limits, test_mode stopped at 8.5 us to
+10.5 us, always on a clock edge just after reset, with "timestep too
+small" and no node named. The pin nodes en, test and clk carried only
+gate charge behind the driver's 200 Ohm. Each digital pin of the
+benches now carries the pad's 1 pF, and the co-simulated logic carries
+the input loads of its cell netlist (100 fF on clk, 60 fF on rst_n);
+the 50 ns limit then runs through (signoff sim test_mode, tt).
 
-3.3 Scalars between analyses
+3.3 Cost of the test sequence
+-----------------------------
+
+ngspice sets trtol to 1 for the whole circuit when it holds an XSPICE
+device, and every edge of the 1 MHz clock then costs about 75 time
+points. The test sequence of about 650 us took 2 s to 3 s of CPU per
+microsecond (reltol 1e-4), beyond the 30 minutes that a run may take.
+test_mode now runs at reltol 1e-3, which the count does not need
+tighter, and stops when done rises. Restoring trtol 7 with ``set
+xtrtol=7`` halved the time points but stalled at 6 us, and was not
+kept.
+
+3.4 Scalars between analyses
 ----------------------------
 
 Each analysis opens a new plot, so a vector made with ``let`` after one
@@ -174,7 +190,37 @@ input device is three times wider, which leaves 3 mV at tt, 2 mV at
 fast_hot and 2 mV at slow_cold (block runs of vref_keeper with en low).
 With it, enable settles in 40 us at tt (signoff sim enable, tt).
 
-5.3 Precharge
+5.3 vref divider current
+------------------------
+
+The first vref divider (15 diodes of W/L 0.5) carried 14 pA at tt and
+0.4 pA at slow_cold. At slow_cold no operating point of the whole
+macro converged (gmin and source stepping failed), and each bench fell
+back on a transient operating point of several CPU minutes (signoff
+run, bp_ac, br_ac and enable at slow_cold). With 0.4 pA vref was held
+by leakage rather than by the divider. The diodes are now W/L 50
+(about 40 pA at slow_cold, 1.4 nA at tt, 50 nA at fast_hot) and the
+operating point converges directly. The hold follower's tail equals
+the divider current; at a third of it, hold sat 19 mV above vref at
+slow_cold under the leakage of the held nodes, and lp and br missed
+the 1% band after enable. The cost is power-down current: the block
+draws about 115 nA at fast_hot with en low, and the macro 176 nA
+against the specification's 200 nA (signoff sim powerdown,
+fast_hot).
+
+5.4 Operating point with en low
+-------------------------------
+
+The precharge flag is a latch. A transient operating point, which
+starts from a supply ramp, leaves it set, so the precharge kept
+sourcing 1 uA into sum against the keepers and the en-low state was
+that of a macro just powered up. The benches that start with en low
+set the flag clear with .nodeset and use gmin = 1e-14, because the
+default 1 pS per junction is larger than the picoampere currents of
+the en-low state at slow_cold. The enable bench then settles in 53 us
+at slow_cold, where it missed before with V(sum) 14 mV off.
+
+5.5 Precharge
 -------------
 
 The first busy flag of the precharge tripped at 20 nA and then hung at
@@ -183,7 +229,7 @@ The replica is now four times the output with a current-limiting
 cascode. At fast_hot the power-up kick was lost, and a larger kick
 capacitor and a capacitor on busyb fixed it.
 
-5.4 iq_source switch
+5.6 iq_source switch
 --------------------
 
 An nMOS power-down switch at the pin lost the current at slow_cold for

@@ -29,9 +29,12 @@ come from the whole sign-off run recorded there.
      - cascoded z stages, one residual budget for losses and phase,
        equal stage counts on the copy paths
      - br_ac at every corner (prints gA and gB), notch_mismatch
-     - met at tt (45.7 dB, gA 3.8 nS, gB 6.3 nS); corners in the README.
-       The conveyor's own z+ conductance (57 nS to 193 nS) misses its
-       15 nS budget and stays open.
+     - 46.6 dB at tt, 34.3 dB at fast_hot, 28.2 dB at slow_cold (missed,
+       listed); notch_mismatch 37.2 dB to 48.5 dB. gA and gB are 3.6 nS
+       to 8.3 nS and 5.7 nS to 16.3 nS, so the floor at slow_cold comes
+       from phase lag (band-pass gain +0.42 dB at f0), not from node
+       loss. The conveyor's z+ conductance and alpha phase miss their
+       own budgets and stay open.
    * - 2
      - With en low sum floats, and its step at enable discharges the
        100 nF input capacitor through 1 MOhm (100 ms).
@@ -39,8 +42,9 @@ come from the whole sign-off run recorded there.
      - vref_keeper holds sum, A and B at vref while en is low
      - enable at every corner from the en-low operating point, final
        values from an en-high one; keeper_powerup outside CI
-     - met at tt (40 us); V(sum) 0.577 V with en low and 0.556 V with
-       en high. The power-up run is in section 2, case 2.
+     - met: 32 us at tt, 53 us at slow_cold, 12 us at fast_hot; V(sum)
+       with en low is within 8 mV of its en-high value at every corner.
+       The power-up run is in section 2, case 2.
    * - 3
      - Logic leakage and an ungated clock exceed 200 nA at fast_hot, and
        d_cosim logic draws no supply current.
@@ -49,8 +53,8 @@ come from the whole sign-off run recorded there.
        outputs, powerdown bench on the logic's cell transistors
      - powerdown at fast_hot with clk and a tone running; planted fault
        bias_startup_left_on
-     - met (79 nA). The planted fault gives 19.8 uA. A second fault that
-       ungates clk is not built yet and is listed.
+     - met, 176 nA. The planted fault gives 19.8 uA and fails the row.
+       A second fault that ungates clk is not built yet and is listed.
    * - 4
      - The test oscillation started by the enable transient swings node A
        far beyond its range and the count reads 15% low at fast_hot.
@@ -60,7 +64,9 @@ come from the whole sign-off run recorded there.
        the growth
      - test_mode at every corner and three mismatch samples, printing
        the node A peak during the count
-     - see the README's results table
+     - 0.38% at slow_cold (count 198, node A peak 79 mV during the
+       count). At tt, fast_hot and the samples ngspice stops on a clock
+       edge with "timestep too small"; not measured, listed.
    * - 5
      - At slow_cold and 1.08 V the node A swing runs the nMOS input pair
        into triode, and the bias leaves 0.4 uA above the signal peak.
@@ -69,14 +75,16 @@ come from the whole sign-off run recorded there.
      - make tracking (y-to-x over vref plus or minus 0.15 V, slow_cold,
        1.08 V); filter_tran at slow_cold with tones at f0 and 0.935 f0
      - tracking error 0.11% (ix 3.6 uA) and 0.13% (ix 2 uA), least tail
-       voltage 0.16 V; filter_tran in the README
+       voltage 0.16 V. filter_tran at slow_cold: node A peak 115 mV at f0
+       and 118 mV at 0.935 f0, gain at f0 +0.44 dB.
    * - 6
      - The passive spread at the crossings (wcs at 70 C, bcs at 0 C)
        exceeds the f0 window, so no centring meets both.
      - blocks f0 at the crossings
      - none without trim; f0 centred at 48.6 kHz
-     - bp_ac at the two crossings, outside CI
-     - not run yet, listed
+     - bp_ac at the two crossings, outside CI (make crossings)
+     - held: 39.97 kHz with wcs passives at fast, 70 C and 1.32 V,
+       59.94 kHz with bcs passives at slow, 0 C and 1.08 V; listed
    * - 7
      - The kit's corners omit the rppd line-width spread, which moves f0
        by 1.5% at 2 um width.
@@ -92,7 +100,8 @@ come from the whole sign-off run recorded there.
      - comparator clock gated until the count, harmonics taken from
        filter_tran, CPU per bench recorded
      - whole sign-off run timed in the README
-     - see the README
+     - 78 CPU minutes with four test_mode runs stopped early; about 190
+       if all complete, above the 150 allowed, listed
 
 2 Second review
 ===============
@@ -136,4 +145,5 @@ shortest simulation that shows it.
        the peak of sum, at every corner in CI (row enable_after_tone)
      - held for the plan. Fixed by holding sum, A and B from a
        follower of vref on its own line; vref moves 0.15 mV while sum
-       swings 347 mV, and the outputs settle in 77 us at tt.
+       swings 354 mV, and the outputs settle in 72 us at tt, 98 us at
+       slow_cold and 54 us at fast_hot.

@@ -55,7 +55,9 @@ INIT
   for cell in "$root"/cells/*.spice; do
     [ "$(basename "$cell")" = biquad_core.spice ] || echo ".include $cell"
   done
-  tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
+  # the co-simulated logic is taken with its path filled in
+  tail -n +2 "$deck" | sed -e "s|\$ROOT|$root|g" \
+    -e "s|benches/logic/test_sequencer_cosim.spice|build/logic/test_sequencer_cosim.spice|"
 } > "$outdir/run.sp"
 
 cd "$outdir"
