@@ -170,6 +170,33 @@ W/L 2 (l = 2u, 4 um fingers). An early draft also deadlocked, because
 the vbn source was cascoded by vcp and the vcp sink sat on vbn. The vcp
 sink now mirrors the core directly.
 
+The block runs of bias_gen gave the figures below (reference current
+through a cascoded vbp copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - start-up (us)
+     - supply (uA)
+     - power-down leakage (nA)
+     - reference against tt
+   * - tt
+     - 4.06
+     - 5.15
+     - 0.18
+     - 1.00
+   * - slow_cold
+     - 4.92
+     - 3.82
+     - 0.01
+     - 0.75
+   * - fast_hot
+     - 3.78
+     - 7.16
+     - 5.35
+     - 1.38
+
 5.2 Hold line offset
 --------------------
 
@@ -253,7 +280,19 @@ on node B). That current then nets to zero at the copied ends and lands
 on the capacitor nodes. The notch became 30.5 dB and the gain at f0
 -0.09 dB (schematic, tt, before the f0 retune below).
 
-6.2 f0 centring
+6.2 Notch and distortion at slow_cold
+-------------------------------------
+
+The whole sign-off run gives a notch of 28.2 dB at slow_cold against
+30 dB, with 46.6 dB at tt and 34.3 dB at fast_hot, and the band-pass
+gain at f0 is +0.42 dB there. gA and gB are below 6 nS at slow_cold, so
+the floor is set by phase lag in the loop, where the follower crossover
+is lowest (0.37 MHz for the summer, 0.95 MHz for B). The harmonics lie
+33.9 dB below the fundamental at slow_cold (stretch row, 40 dB). Both
+stay open; more follower bandwidth at slow_cold, at the phase margin
+that fast_hot leaves (61.7 degrees), is the likely fix.
+
+6.3 f0 centring
 ---------------
 
 With 327 um resistor units f0 came out at 46.2 kHz at tt, below the

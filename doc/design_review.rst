@@ -125,7 +125,7 @@ shortest simulation that shows it.
        body capacitance at its body terminal
      - held: 18.4 dB with every body at vss. Fixed by placing the units
        nearest each x end over an n-well on the node that the conveyor
-       follows; 45.7 dB at tt now, and notch at every corner in CI.
+       follows; 46.6 dB at tt now, and notch at every corner in CI.
    * - 2
      - After power-up with en low, the keeper cannot charge the empty
        100 nF input capacitor, so the first enable misses 150 us.
