@@ -67,8 +67,17 @@ With 50 ns and 20 ns step limits, test_mode stopped at 8.5 us to
 small" and no node named. The pin nodes en, test and clk carried only
 gate charge behind the driver's 200 Ohm. Each digital pin of the
 benches now carries the pad's 1 pF, and the co-simulated logic carries
-the input loads of its cell netlist (100 fF on clk, 60 fF on rst_n);
-the 50 ns limit then runs through (signoff sim test_mode, tt).
+the input loads of its cell netlist (100 fF on clk, 60 fF on rst_n).
+That moved the stop but did not remove it. In the whole sign-off run
+test_mode still stopped 1.5 ns to 2.3 ns into a clock edge at tt
+(38.0 us), at fast_hot (29.0 us) and in the three samples, and ran
+through only at slow_cold. On short runs at tt, gmin and rshunt
+changes, other bridge delays, a 20 ns step limit and maxord 2 each
+moved the stop to another edge or left it where it was. Trap
+integration passed the first 42 us at tt but stopped at 39.0 us at
+fast_hot. A charge tolerance of 1e-16 C passed the first 42 us at tt,
+and its full run was not completed. The cause was not found, and
+test_frequency stays open.
 
 3.3 Cost of the test sequence
 -----------------------------
