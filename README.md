@@ -149,7 +149,9 @@ run's duration while eight runs shared eight cores. The whole run took
 test_mode runs stopped early with the simulator error described above; a
 complete test_mode run takes about 25 CPU minutes, so a whole run in
 which every test_mode run completes would take about 190 CPU minutes,
-above the 150 that CI allows for a machine with 2 cores.
+above the 150 that CI allows for a machine with 2 cores. The same
+run in CI on a clean clone (`.ci/run`) took 83 CPU minutes and 33
+minutes of wall time, and ended in SIGNOFF OPEN.
 
 | Bench | tt | slow_cold | fast_hot | tt samples |
 |---|---|---|---|---|
