@@ -62,15 +62,18 @@ estimated wire loads. No block is drawn yet.
 After supply-up with en low, the macro needs about 0.4 s before the first
 enable, while the precharge charges the 100 nF input coupling capacitor
 through the electrode's 1 MOhm (364 ms at tt, 355 ms at slow_cold and
-380 ms at fast_hot, `make powerup`, vref_keeper alone).
+380 ms at fast_hot; schematic of vref_keeper alone, run once with
+`make powerup` on 2026-12-24).
 
 ## 3 Results
 
 The table below gives each row of the specification with its worst figure
 over the corners it is judged at. Every figure comes from the schematic
 (transistors with junction areas and estimated wire loads), from the whole
-sign-off run `signoff run signoff/biquad.toml` of 2026-12-24 on this
-commit's circuit, unless the run column says otherwise. Mismatch rows use
+sign-off run `signoff run signoff/biquad.toml` of 2026-12-24 at commit
+994606b (the circuits and benches have not changed since), at the
+corner of its column. The same figures came out of the CI run on a clean
+clone. Mismatch rows use
 the fixed seeds that sign-off gives, at tt.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
@@ -97,17 +100,18 @@ the fixed seeds that sign-off gives, at tt.
 
 The project row enable_after_tone repeats the enable bench with a 1 uA,
 5 kHz electrode tone at iin while en is low, and en rising where sum is
-furthest from vref (354 mV at tt). The planted fault bias_startup_left_on
+furthest from vref (354 mV at tt, same run). The planted fault bias_startup_left_on
 (the gate of the bias start-up injector tied to vss) raises the power-down
 current to 19.8 uA and fails powerdown_current, as it must.
 
 The crossings of the specification's ranges were run once outside CI with
-`make crossings` (bp_ac, schematic): f0 is 39.97 kHz with wcs passives at
+`make crossings` on 2026-12-24 (bp_ac, schematic): f0 is 39.97 kHz with wcs passives at
 fast, 70 C and 1.32 V, and 59.94 kHz with bcs passives at slow, 0 C and
 1.08 V. The first misses the 40 kHz limit by 0.07%, as the design review
 expected (no centring meets both crossings without trim). The y-to-x
 tracking of both conveyor sizes over vref plus or minus 0.15 V at slow_cold
-and 1.08 V (`make tracking`) has at most 0.13% error and leaves the input
+and 1.08 V (`make tracking` on 2026-12-24, do_ccii and bias_gen
+schematics) has at most 0.13% error and leaves the input
 tail 0.16 V.
 
 ## 4 Use
