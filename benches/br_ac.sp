@@ -32,8 +32,8 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 * ---------------------------------------------------------------
 * Node conductance fixture
 * ---------------------------------------------------------------
-* Copies of the conveyors that drive nodes A (band-pass, ix=2) and
-* B (summer, ix=3.6), and of the keeper, each biased as in the macro.
+* Copies of the conveyors that drive nodes A (band-pass) and
+* B (summer), and of the keeper, each biased as in the macro.
 * Their z+ and keeper outputs are held at vref by a 0 V source, whose
 * ac current gives the conductance that each adds to its node.
 Xfbias vdd 0 fvbn fvbp fvcn fvcp vdd 0 bias_gen
@@ -45,14 +45,14 @@ Vfka fka fvref dc 0 ac 1
 Vfkb fkb fvref dc 0 ac 1
 Vfsum fsum fvref 0
 
-XfconvB fvref fxb fxb fzb fzb7 fzb1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii ix=2 itail=1 cc=1
+XfconvB fvref fxb fxb fzb fzb7 fzb1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii_b
 XfrB fxb fxrb 0 rppd w=10u l=3726u
 Vfxb fxrb fvref 0
 Vfzb fzb fvref dc 0 ac 1
 Xfzb7 fzb7 mirror_load
 Xfzb1 fzb1 mirror_load
 
-XfconvS fvref fxs fxs fzs fzs7 fzs1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii ix=3.6 itail=1.5 cc=3
+XfconvS fvref fxs fxs fzs fzs7 fzs1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii_s
 XfrS fxs fxrs 0 rppd w=10u l=1863u
 Vfxs fxrs fvref 0
 Vfzs fzs fvref dc 0 ac 1

@@ -5,9 +5,6 @@ loop: phase margin of the y-to-x followers in the filter
 .include benches/common/fixture.spice
 .option num_threads=1 method=gear reltol=1e-4
 
-* Miller capacitance (pF) by position, as in biquad_core
-.param ccs=3 ccb=1 ccl=1 cch=1
-
 * ---------------------------------------------------------------
 * Filter network
 * ---------------------------------------------------------------
@@ -19,13 +16,13 @@ loop: phase margin of the y-to-x followers in the filter
 
 *              y     x    xs   zp    zm7   zm1
 Xsummer        vref  sum  xss  nodeb hx    hx
-+ en enb vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=ccs
++ en enb vbn vbp vcn vcp vdd vss do_ccii_s
 Xbandpass      nodeb xb   xsb  nodea bp    bp
-+ en enb vbn vbp vcn vcp vdd vss do_ccii ix=2   itail=1   cc=ccb
++ en enb vbn vbp vcn vcp vdd vss do_ccii_b
 Xlowpass       nodea xl   xsl  br    lp    lp
-+ en enb vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=ccl
++ en enb vbn vbp vcn vcp vdd vss do_ccii_lh
 Xhighpass      vref  hx   xsh  br    hp    hp
-+ en enb vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=cch
++ en enb vbn vbp vcn vcp vdd vss do_ccii_lh
 
 * R1 and R2 as unit strings
 XR1_1  xl    r1_1  vss rppd w=10u l=runit_l
@@ -84,14 +81,10 @@ Isig    norton vss 0
 Xsource norton sum source_network
 
 * output pins, quiescent source and next-stage mirror
-XQbp   qbp vbp vdd vdd sg13_lv_pmos w=16u   l=2u   ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XQCbp  bp  vcp qbp vdd sg13_lv_pmos w=16u   l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XQlp   qlp vbp vdd vdd sg13_lv_pmos w=28.8u l=2u   ng=4 as=9.79p ad=9.79p ps=58.28u pd=58.28u
-XQClp  lp  vcp qlp vdd sg13_lv_pmos w=28.8u l=0.5u ng=4 as=9.79p ad=9.79p ps=58.28u pd=58.28u
-XQhp   qhp vbp vdd vdd sg13_lv_pmos w=28.8u l=2u   ng=4 as=9.79p ad=9.79p ps=58.28u pd=58.28u
-XQChp  hp  vcp qhp vdd sg13_lv_pmos w=28.8u l=0.5u ng=4 as=9.79p ad=9.79p ps=58.28u pd=58.28u
-XQbr   qbr vbp vdd vdd sg13_lv_pmos w=16u   l=2u   ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XQCbr  br  vcp qbr vdd sg13_lv_pmos w=16u   l=0.5u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Xiq_bp bp en enb vbp vcp vdd vss iq_source iq=2.5
+Xiq_lp lp en enb vbp vcp vdd vss iq_source iq=4.5
+Xiq_hp hp en enb vbp vcp vdd vss iq_source iq=4.5
+Xiq_br br en enb vbp vcp vdd vss iq_source iq=2.5
 Xload_bp bp mirror_load
 Xload_lp lp mirror_load
 Xload_hp hp mirror_load

@@ -35,19 +35,17 @@ Xkeeper en_a enb_a vref iin nodea nodeb vdd vss vref_keeper
 * ---------------------------------------------------------------
 * Conveyors
 * ---------------------------------------------------------------
-* Miller capacitance (pF) by position. S drives the 11 pF of the input
-* source and pad, H only the z- output of S.
-.param ccs=3 ccb=1 ccl=1 cch=1
-
+* Three fixed-size variants: the summer drives the 11 pF of the input
+* source and pad, B runs at the band-pass current, L and H share one.
 *                 y     x    xs   zp    zm7   zm1
 Xsummer           vref  iin  iin  nodeb hx    hx
-+ en_a enb_a vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=ccs
++ en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_s
 Xbandpass         nodeb xb   xb   nodea b7    bp
-+ en_a enb_a vbn vbp vcn vcp vdd vss do_ccii ix=2   itail=1   cc=ccb
++ en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_b
 Xlowpass          nodea xl   xl   br    lp    lp
-+ en_a enb_a vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=ccl
++ en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_lh
 Xhighpass         vref  hx   hx   br    hp    hp
-+ en_a enb_a vbn vbp vcn vcp vdd vss do_ccii ix=3.6 itail=1.5 cc=cch
++ en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_lh
 
 * test loop changeover and negative-damping leg
 Xtest b7 bp iin nodeb vref loop_close en_a vbn vdd vss test_switch
@@ -55,10 +53,10 @@ Xtest b7 bp iin nodeb vref loop_close en_a vbn vdd vss test_switch
 * ---------------------------------------------------------------
 * Output quiescent currents
 * ---------------------------------------------------------------
-Xiq_bp bp en_a enb_a vbp vcp vdd vss iq_source iq=2
-Xiq_lp lp en_a enb_a vbp vcp vdd vss iq_source iq=3.6
-Xiq_hp hp en_a enb_a vbp vcp vdd vss iq_source iq=3.6
-Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=2
+Xiq_bp bp en_a enb_a vbp vcp vdd vss iq_source iq=2.5
+Xiq_lp lp en_a enb_a vbp vcp vdd vss iq_source iq=4.5
+Xiq_hp hp en_a enb_a vbp vcp vdd vss iq_source iq=4.5
+Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=2.5
 
 * ---------------------------------------------------------------
 * Passives
