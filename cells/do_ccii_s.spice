@@ -28,11 +28,12 @@ XM4    g    nd1  vdd  vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=
 * ---------------------------------------------------------------
 * Compensation
 * ---------------------------------------------------------------
-* Miller capacitor from g to x with a 52 kOhm nulling resistor,
-* 2.5 pF for 60 deg of margin into the 11 pF at sum. Its current reaches x but not the z copies,
-* so it sets the phase error of alpha.
-XRz    g    gz   vss rppd w=1u l=200u b=0
-XCc    gz   x    cap_cmim w=40.82u l=40.82u
+* Miller capacitor from g to x with a 78 kOhm nulling resistor.
+* 3.5 pF gives 70 deg of margin into the 11 pF at sum at fast_hot.
+* Its current reaches x but not the z copies, so it sets the phase
+* error of alpha.
+XRz    g    gz   vss rppd w=1u l=300u b=0
+XCc    gz   x    cap_cmim w=48.3u l=48.3u
 
 * ---------------------------------------------------------------
 * x stage

@@ -8,24 +8,25 @@
 * ---------------------------------------------------------------
 * Fifteen equal subthreshold diodes give vref = 7/15 vdd at any corner.
 * Each sits in its own n-well with bulk on source so that every step
-* is equal. W/L = 50 sets about 40 pA at slow_cold, 1.4 nA at tt and
-* 50 nA at fast_hot. With 0.4 pA at slow_cold (W/L = 0.5) vref was
-* held by leakage and no operating point of the macro converged.
-XMR15  r14   r14   vdd   vdd   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR14  r13   r13   r14   r14   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR13  r12   r12   r13   r13   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR12  r11   r11   r12   r12   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR11  r10   r10   r11   r11   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR10  r9    r9    r10   r10   sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR9   r8    r8    r9    r9    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR8   vref  vref  r8    r8    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR7   r6    r6    vref  vref  sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR6   r5    r5    r6    r6    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR5   r4    r4    r5    r5    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR4   r3    r3    r4    r4    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR3   r2    r2    r3    r3    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR2   r1    r1    r2    r2    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
-XMR1   vss   vss   r1    r1    sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+* is equal. W/L = 25 sets about 20 pA at slow_cold, 0.7 nA at tt and
+* 25 nA at fast_hot, half of the first cut's, for the power-down
+* current. With 0.4 pA at slow_cold (W/L = 0.5) vref was held by
+* leakage and no operating point of the macro converged.
+XMR15  r14   r14   vdd   vdd   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR14  r13   r13   r14   r14   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR13  r12   r12   r13   r13   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR12  r11   r11   r12   r12   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR11  r10   r10   r11   r11   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR10  r9    r9    r10   r10   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR9   r8    r8    r9    r9    sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR8   vref  vref  r8    r8    sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR7   r6    r6    vref  vref  sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR6   r5    r5    r6    r6    sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR5   r4    r4    r5    r5    sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR4   r3    r3    r4    r4    sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR3   r2    r2    r3    r3    sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR2   r1    r1    r2    r2    sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+XMR1   vss   vss   r1    r1    sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
 
 * The 20 pF bypass is split in the divider ratio, so vref takes its
 * level with the supply instead of charging from picoamperes.
@@ -42,7 +43,7 @@ XCRH  vdd  vref cap_cmim w=79u l=79u
 * hold 19 mV high at slow_cold under the leakage of the held nodes. An
 * open-loop class-AB buffer was tried first and held 65 mV high,
 * because its n and p gate voltages do not cancel at picoamperes.
-XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=25u l=0.5u ng=3 as=3.06p ad=3.06p ps=19.4u pd=19.4u
+XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
 XMND  nd    nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * long sink to curb the drain-induced current rise of this kit
 XMHT  htail nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
