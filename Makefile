@@ -9,11 +9,27 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build filter test signoff tracking powerup crossings clean
+.PHONY: all build layout filter test signoff tracking powerup crossings clean
 
 all: build
 
-build: logic
+build: logic layout
+
+# ---------------------------------------------------------------
+# Drawn cells
+# ---------------------------------------------------------------
+# Each layout/CELL.py writes build/gds/CELL*.gds from the project's
+# root. GDS is built here and never committed.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT_SCRIPTS := $(filter-out %_png.py,$(wildcard layout/*.py))
+
+layout: build/gds/.built
+
+build/gds/.built: $(LAYOUT_SCRIPTS)
+	mkdir -p build/gds
+	for script in $(LAYOUT_SCRIPTS); do klayout -zz -r $$script || exit 1; done
+	touch $@
 
 # ---------------------------------------------------------------
 # Main job: the filter at typical
