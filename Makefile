@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout filter test signoff tracking powerup crossings clean
+.PHONY: all build layout filter test signoff tracking powerup crossings width clean
 
 all: build
 
@@ -50,9 +50,14 @@ signoff: build
 # ---------------------------------------------------------------
 # Runs kept outside CI
 # ---------------------------------------------------------------
-# y-to-x tracking of each conveyor at slow_cold and 1.08 V
+# y-to-x tracking of each conveyor with its resistor on x, at
+# slow_cold and at the crossings
+EXTRA_CORNERS := slow_cold_1v32 fast_hot_1v08 fast_hot_wcs slow_cold_bcs
+
 tracking: build
-	scripts/run_extra.sh benches/extra/ccii_tracking.sp slow_cold build/extra/tracking
+	for corner in slow_cold $(EXTRA_CORNERS); do \
+	  scripts/run_extra.sh benches/extra/ccii_tracking.sp $$corner build/extra/tracking_$$corner || exit 1; \
+	done
 
 # precharge of sum after an all-zero power-up, at the three corners
 powerup: build
@@ -60,10 +65,28 @@ powerup: build
 	  scripts/run_extra.sh benches/extra/keeper_powerup.sp $$corner build/extra/powerup_$$corner || exit 1; \
 	done
 
-# f0 at the crossings of passive corners with temperature and supply
+# each block's shortest bench at the crossings of supply, temperature,
+# transistors and passives
+CROSSING_BENCHES := bp_ac br_ac ccii_char loop supply bias_start enable
+
 crossings: build
-	for corner in fast_hot_wcs slow_cold_bcs; do \
-	  scripts/run_extra.sh benches/bp_ac.sp $$corner build/extra/crossings_$$corner || exit 1; \
+	for corner in $(EXTRA_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    post=; [ $$bench = enable ] && post="$(PYTHON) benches/post/settle.py"; \
+	    [ -f benches/post/$$bench.py ] && post="$(PYTHON) benches/post/$$bench.py"; \
+	    echo "== $$bench $$corner"; \
+	    scripts/run_extra.sh benches/$$bench.sp $$corner build/extra/crossings_$$corner/$$bench "$$post" || exit 1; \
+	  done; \
+	done
+
+# f0 with the rppd units 30 nm narrower at slow_cold and wider at fast_hot
+width: build
+	for case in "slow_cold 9.97u narrow" "fast_hot 10.03u wide"; do \
+	  set -- $$case; dir=build/extra/width_$$3; mkdir -p $$dir/cells; \
+	  sed "s/rppd w=10u/rppd w=$$2/" cells/biquad_core.spice > $$dir/cells/biquad_core.spice; \
+	  grep -q "rppd w=$$2" $$dir/cells/biquad_core.spice || exit 1; \
+	  echo "== bp_ac $$1 width $$2"; \
+	  scripts/run_extra.sh benches/bp_ac.sp $$1 $$dir || exit 1; \
 	done
 
 clean:

@@ -30,7 +30,7 @@ Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
 .control
-save i(v.xload_bp.vsense)
+save i(v.xload_bp.vsense) i(v.xload_lp.vsense)
 ac dec 1000 1k 1meg
 
 * Isig is 1 A ac into the source network, so the pin current is the gain
@@ -48,5 +48,20 @@ let f0_khz = f0/1e3
 echo "f0_khz = $&f0_khz"
 echo "q = $&q"
 echo "bp_gain_f0_db = $&gain_f0_db"
+
+* ---------------------------------------------------------------
+* Rejection at 500 kHz
+* ---------------------------------------------------------------
+* An ideal second-order section gives 40 dB at ten times f0 for the
+* low-pass (against its level at 1 kHz) and 25.9 dB for the band-pass
+* at Q = 2 (against its peak). The summer's bandwidth limits both.
+let lp_db = db(i(v.xload_lp.vsense))
+meas ac lp_1k_db find lp_db at=1k
+meas ac lp_500k_db find lp_db at=500k
+meas ac bp_500k_db find gain_db at=500k
+let lp_reject_500k_db = lp_1k_db - lp_500k_db
+let bp_reject_500k_db = peak_db - bp_500k_db
+echo "lp_reject_500k_db = $&lp_reject_500k_db"
+echo "bp_reject_500k_db = $&bp_reject_500k_db"
 .endc
 .end

@@ -70,9 +70,6 @@ let value = v(iin)
 echo "sum_en_low_v = $&value"
 
 tran 20n 800u 0 100n
-let t_en = 500u
-let t_end = 800u
-
 * sum's excursion from vref under the tone, and vref's own
 let sum_offset = abs(v(iin) - v(xdut.vref))
 meas tran sum_peak max sum_offset from=100u to=500u
@@ -83,34 +80,15 @@ meas tran vref_max max v(xdut.vref) from=100u to=500u
 let vref_move_mv = (vref_max - vref_min)*1e3
 echo "vref_move_mv = $&vref_move_mv"
 
-* time of the last excursion beyond 1% of the final current
-let fin_bp = $final_bp
-let fin_lp = $final_lp
-let fin_hp = $final_hp
-let fin_br = $final_br
-let cur_bp = i(v.xload_bp.vsense)
-let cur_lp = i(v.xload_lp.vsense)
-let cur_hp = i(v.xload_hp.vsense)
-let cur_br = i(v.xload_br.vsense)
-let worst = 0
-foreach pin bp lp hp br
-  let error = abs(cur_{$pin}/fin_{$pin} - 1)
-  let last_error = error[length(error) - 1]
-  if last_error >= 0.01
-    let settle = t_end - t_en
-  else
-    meas tran t_cross when error=0.01 cross=last
-    let settle = t_cross - t_en
-  end
-  let settle_pin_us = settle*1e6
-  let final_ua = fin_{$pin}*1e6
-  echo "settle_{$pin}_us = $&settle_pin_us"
-  echo "final_{$pin}_ua = $&final_ua"
-  if settle > worst
-    let worst = settle
-  end
-end
-let settle_us = worst*1e6
-echo "settle_us = $&settle_us"
+* ---------------------------------------------------------------
+* Currents and final values for the settling script
+* ---------------------------------------------------------------
+let t_en = 500u
+let final_bp = $final_bp
+let final_lp = $final_lp
+let final_hp = $final_hp
+let final_br = $final_br
+print t_en final_bp final_lp final_hp final_br > enable_final.txt
+wrdata enable_currents.dat i(v.xload_bp.vsense) i(v.xload_lp.vsense) i(v.xload_hp.vsense) i(v.xload_br.vsense)
 .endc
 .end

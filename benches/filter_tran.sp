@@ -31,7 +31,7 @@ Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
 .control
-save i(v.xload_bp.vsense) v(xdut.nodea) v(xdut.nodeb) v(xdut.vref)
+save i(v.xload_bp.vsense) i(v.xload_lp.vsense) i(v.xload_hp.vsense) i(v.xload_br.vsense) v(xdut.nodea) v(xdut.nodeb) v(xdut.vref)
 
 * ---------------------------------------------------------------
 * f0 from the small-signal response
@@ -85,6 +85,13 @@ foreach tone 1 0.935
     let peak_b = 1e3*abs(b_min)
   end
   if $tone = 1
+    * least current of each output pin under the tone, which must stay
+    * clear of zero for the next stage's mirror
+    foreach pin bp lp hp br
+      meas tran least_{$pin} min i(v.xload_{$pin}.vsense) from=$t_from
+      let least_ua = 1e6*least_{$pin}
+      echo "least_{$pin}_ua = $&least_ua"
+    end
     echo "peak_a_mv = $&peak_a"
     echo "peak_b_mv = $&peak_b"
   else

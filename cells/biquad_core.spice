@@ -53,10 +53,13 @@ Xtest b7 bp iin nodeb vref loop_close en_a vbn vdd vss test_switch
 * ---------------------------------------------------------------
 * Output quiescent currents
 * ---------------------------------------------------------------
+* br carries 4 uA so that the step between the hold level and the
+* enabled sum, which reaches br through the source's 1 MOhm for the
+* 100 ms of the coupling, stays under 1% of it.
 Xiq_bp bp en_a enb_a vbp vcp vdd vss iq_source iq=2.5
 Xiq_lp lp en_a enb_a vbp vcp vdd vss iq_source iq=4.5
 Xiq_hp hp en_a enb_a vbp vcp vdd vss iq_source iq=4.5
-Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=2.5
+Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=4
 
 * ---------------------------------------------------------------
 * Passives

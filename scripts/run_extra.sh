@@ -2,12 +2,13 @@
 # ---------------------------------------------------------------
 # run_extra.sh  one bench outside sign-off, at one corner
 # ---------------------------------------------------------------
-# usage: scripts/run_extra.sh DECK CORNER OUTDIR
+# usage: scripts/run_extra.sh DECK CORNER OUTDIR [POST]
 set -euo pipefail
 
 deck="$1"
 corner="$2"
 outdir="$3"
+post="${4:-}"
 root="$(cd "$(dirname "$0")/.." && pwd)"
 models="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 osdi="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -15,13 +16,15 @@ osdi="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 # ---------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------
-# The first three are the sign-off corners. The last two are the
-# crossings of the specification's ranges with passives against
+# The first three are the sign-off corners. The others cross them:
+# supply against transistors and temperature, and passives against
 # transistors.
 case "$corner" in
   tt)            mos=mos_tt; res=res_typ; cap=cap_typ; temp=27; vdd=1.2  ;;
   slow_cold)     mos=mos_ss; res=res_wcs; cap=cap_wcs; temp=0;  vdd=1.08 ;;
   fast_hot)      mos=mos_ff; res=res_bcs; cap=cap_bcs; temp=70; vdd=1.32 ;;
+  slow_cold_1v32) mos=mos_ss; res=res_wcs; cap=cap_wcs; temp=0; vdd=1.32 ;;
+  fast_hot_1v08) mos=mos_ff; res=res_bcs; cap=cap_bcs; temp=70; vdd=1.08 ;;
   fast_hot_wcs)  mos=mos_ff; res=res_wcs; cap=cap_wcs; temp=70; vdd=1.32 ;;
   slow_cold_bcs) mos=mos_ss; res=res_bcs; cap=cap_bcs; temp=0;  vdd=1.08 ;;
   *) echo "run_extra: unknown corner $corner" >&2; exit 2 ;;
@@ -68,3 +71,7 @@ if grep -qi "error\|too small\|failed" run.log; then
   exit 1
 fi
 grep -E '^[A-Za-z_][A-Za-z0-9_]* += ' run.log
+if [ -n "$post" ]; then
+  cd "$root"
+  $post "$outdir" || { echo "run_extra: $post failed on $outdir" >&2; exit 1; }
+fi
