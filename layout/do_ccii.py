@@ -99,8 +99,8 @@ SIZES = {
         XMpc1                          4.5    0.5   1
         XMoffg XMoffl XMoffd           0.5    0.13  1
         XMoffx XMoffp                  0.5    0.5   1
-        XRz                            1      200   1
-        XCc                            40.82  40.82 1
+        XRz                            1      300   1
+        XCc                            48.3   48.3  1
     """,
 }
 
