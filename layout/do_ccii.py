@@ -107,14 +107,15 @@ SIZES = {
 # ---------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------
-# Rows from the bottom. NAME/K is one of K equal parts of NAME, and
-# dN/dP a dummy of that size tied to vss or vdd.
+# Rows from the bottom. NAME/K is one of K equal parts of NAME, dN/dP
+# a dummy of that size tied to vss or vdd, and A~B two equal devices
+# interleaved finger by finger as ABBA between dummies.
 MIRROR = ["XMd1", "XM71", "XMd2", "XM72", "XMd3", "XM73", "XMd4", "XM74", "XM11",
           "XMd5", "XM75", "XMd6", "XM76", "XMd7", "XM77", "XMd8"]
 ROWS = [
     ("n", ["dN:XMd1"] + MIRROR + ["dN:XMd1"]),
     ("n", ["XMnsd", "XMns7", "XMns1", "XMncd", "XMc7", "XMc1", "XMoffd", "XMoffx", "XMoffp"]),
-    ("n", ["XMnsx", "XMnx", "XMncx", "XMbx", "XMbp", "XMncp", "XMnp", "XMnsp"]),
+    ("n", ["XMnsx", "XMncx", "XMbx", "XMnx~XMnp", "XMbp", "XMncp", "XMnsp"]),
     ("n", ["dN:XM1/2", "XM1/2", "XM2/2", "XM2/2", "XM1/2", "dN:XM1/2", "XMtail", "XMsw_t"]),
     ("p", ["dP:XM3/2", "XM3/2", "XM4/2", "XM4/2", "XM3/2", "dP:XM3/2",
            "XMoffg", "XMoffl", "XMbpx", "XMbpp"]),
@@ -123,7 +124,7 @@ ROWS = [
     ("p", ["XMpcx", "XMpcp", "XMpcm", "XMpc7", "XMpc1"]),
 ]
 PORTS = "y x xs zp zm7 zm1 en enb vbn vbp vcn vcp vdd vss".split()
-RES_SEGMENTS = 4
+RES_SEGMENT = 50.0      # nulling resistor folded in lengths near this
 
 # ---------------------------------------------------------------
 # Layers and rules
@@ -240,6 +241,20 @@ def check_sizes(table, devices):
 # ---------------------------------------------------------------
 # Rows of transistors
 # ---------------------------------------------------------------
+def expand(kind, tokens, table):
+    result = []
+    for token in tokens:
+        if "~" not in token:
+            result.append(token)
+            continue
+        first, second = token.split("~")
+        count = table[first][2]
+        dummy = "d%s:%s/%d" % (kind.upper(), first, count)
+        order = [first if letter == "A" else second for letter in ("ABBA" * count)[:2 * count]]
+        result += [dummy] + ["%s/%d" % (name, count) for name in order] + [dummy]
+    return result
+
+
 def unit_of(token, table, devices):
     dummy = token.startswith("dN:") or token.startswith("dP:")
     name = token[3:] if dummy else token
@@ -338,7 +353,7 @@ def build(variant, root):
 
     used = set()
     for kind, tokens in ROWS:
-        for token in tokens:
+        for token in expand(kind, tokens, table):
             if not token.startswith("d"):
                 used.add(token.split("/")[0])
     missing = [name for name in devices if name.startswith("XM") and name not in used]
@@ -348,23 +363,24 @@ def build(variant, root):
     # rows, channels and taps from the bottom
     channels = []      # (y_first_track, direction, points)
     taps = []          # (kind, y_center)
-    spans_width = 0.0
+    right_of = {"n": 0.0, "p": 0.0}
     y = 0.0
     rows_drawn = []
     previous_kind = None
     for kind, tokens in ROWS:
         if previous_kind == "n" and kind == "p":
             y += WELL_GAP
+            well_base = y
         tap_kind = "p" if kind == "n" else "n"
         taps.append((tap_kind, y + TAP_HEIGHT / 2))
         y += TAP_HEIGHT
-        units = [unit_of(token, table, devices) for token in tokens]
+        units = [unit_of(token, table, devices) for token in expand(kind, tokens, table)]
         gate_nets = {unit["nets"][1] for unit in units}
         gate_height = 2 * CHANNEL_MARGIN + len(gate_nets) * TRACK_PITCH
         gate_base = y
         y_row = snap(y + gate_height + 0.5)
         sd_points, gate_points, right = place_row(draw, kind, units, 0.0, y_row)
-        spans_width = max(spans_width, right)
+        right_of[kind] = max(right_of[kind], snap(right))
         row_top = max(point[2] for point in sd_points)
         sd_nets = {point[0] for point in sd_points}
         sd_base = row_top + CHANNEL_MARGIN
@@ -376,20 +392,21 @@ def build(variant, root):
     taps.append(("n", y + TAP_HEIGHT / 2))
     y += TAP_HEIGHT
     rows_top = y
-    rows_right = snap(spans_width)
+    rows_right = max(right_of.values())
 
-    # resistor and capacitor column
+    # resistor and capacitor beside the pMOS rows, above the wider nMOS rows
     w_res, l_res, _ = table["XRz"]
-    seg = l_res / RES_SEGMENTS
-    res_x0 = rows_right + 3.0
-    res_y0 = 1.0
+    segments = max(2, 2 * round(l_res / RES_SEGMENT / 2))
+    seg = l_res / segments
+    res_x0 = right_of["p"] + 0.6 + WELL_GAP
+    res_y0 = well_base + 1.0
     res_pitch = w_res + 1.2
     ends = []
-    for index in range(RES_SEGMENTS):
+    for index in range(segments):
         xr = res_x0 + index * res_pitch
         draw.pcell("rppd", {"w": fmt(w_res), "l": fmt(seg), "b": 0}, xr, res_y0)
         ends.append(xr + w_res / 2)
-    for index in range(RES_SEGMENTS - 1):
+    for index in range(segments - 1):
         xa = res_x0 + index * res_pitch
         xb = xa + res_pitch
         if index % 2 == 0:
@@ -398,12 +415,7 @@ def build(variant, root):
             draw.box("m1", xa + 0.02, res_y0 - 0.43, xb + w_res - 0.02, res_y0 - 0.13)
     res_term_y = res_y0 - 0.28
     res_nets = devices["XRz"]["nets"]
-    fixed = {res_nets[0]: ends[0]}
-    if RES_SEGMENTS % 2 == 0:
-        fixed[res_nets[1]] = ends[-1]
-        gz_end_y = res_term_y
-    else:
-        sys.exit("RES_SEGMENTS must be even")
+    fixed = {res_nets[0]: ends[0], res_nets[1]: ends[-1]}
     specials = {res_nets[0]: [res_term_y], res_nets[1]: [res_term_y]}
     for x_end, net in ((ends[0], res_nets[0]), (ends[-1], res_nets[1])):
         draw.via("via1", x_end, res_term_y)
@@ -415,7 +427,7 @@ def build(variant, root):
         sys.exit("the Miller capacitor's top plate must meet the resistor")
     cap_size = table["XCc"][0]
     cap_x = ends[-1] + 2.1
-    cap_y = res_y0 + seg / 2
+    cap_y = res_y0
     draw.pcell("cmim", {"w": fmt(cap_size), "l": fmt(cap_size)}, cap_x, cap_y)
     # top plate out to a Metal5 island left of the plate
     land_y = cap_y + cap_size / 2
@@ -500,10 +512,10 @@ def build(variant, root):
                 spine_y[net].append(track_y)
 
     # taps and wells
-    tap_right = max(rows_right, 2.0)
     for kind, y_center in taps:
         name = "ptap1" if kind == "p" else "ntap1"
-        draw.pcell(name, {"w": fmt(tap_right), "l": fmt(TAP_HEIGHT)}, 0.0, y_center - TAP_HEIGHT / 2)
+        width = right_of["n" if kind == "p" else "p"]
+        draw.pcell(name, {"w": fmt(width), "l": fmt(TAP_HEIGHT)}, 0.0, y_center - TAP_HEIGHT / 2)
         net = "vss" if kind == "p" else "vdd"
         x = spine_x[net]
         draw.via("via1", x, y_center)
@@ -513,12 +525,12 @@ def build(variant, root):
     p_rows = [row for row in rows_drawn if row[0] == "p"]
     n_taps = [y_center for kind, y_center in taps if kind == "n"]
     well_bottom = min(n_taps) - TAP_HEIGHT / 2 - 0.6
-    draw.box("nwell", -0.6, well_bottom, tap_right + 0.6, rows_top + 0.6)
+    draw.box("nwell", -0.6, well_bottom, right_of["p"] + 0.6, rows_top + 0.6)
     for kind, y_row, row_top in p_rows:
-        draw.box("psd", -0.3, y_row - 0.3, rows_right + 0.3, row_top + 0.3)
+        draw.box("psd", -0.3, y_row - 0.3, right_of["p"] + 0.3, row_top + 0.3)
 
     # spines and port labels
-    cell_top = rows_top + 1.0
+    cell_top = max(rows_top, res_y0 + seg + 0.5, cap_y + cap_size + 0.6) + 1.0
     for net in spine_nets:
         ys = spine_y[net]
         if not ys:
