@@ -68,3 +68,14 @@ crossings: build
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------
+# Pictures of the drawn cells
+# ---------------------------------------------------------------
+# Each layout/CELL_png.py writes doc/layout_CELL*.png from the built
+# GDS. The pictures are committed, so remake them after a layout change.
+.PHONY: pictures
+LAYOUT_PICTURES := $(wildcard layout/*_png.py)
+
+pictures: layout
+	for script in $(LAYOUT_PICTURES); do klayout -zz -r $$script || exit 1; done

@@ -127,3 +127,20 @@ def test_wrong_frequency_fails(tmp_path):
 def test_no_x_current_fails(tmp_path):
     write_case(str(tmp_path), currents(ix=0.0))
     assert run_script(str(tmp_path)).returncode != 0
+
+
+def test_not_a_number_fails(tmp_path):
+    write_case(str(tmp_path), currents())
+    path = os.path.join(tmp_path, "ccii_alpha.dat")
+    fields = open(path).read().split()
+    fields[4] = "nan"
+    open(path, "w").write(" ".join(fields) + "\n")
+    assert run_script(str(tmp_path)).returncode != 0
+
+
+def test_second_point_fails(tmp_path):
+    write_case(str(tmp_path), currents())
+    path = os.path.join(tmp_path, "ccii_alpha.dat")
+    row = open(path).read()
+    open(path, "w").write(row + row)
+    assert run_script(str(tmp_path)).returncode != 0
