@@ -120,7 +120,7 @@ ROWS = [
     ("p", ["dP:XM3/2", "XM3/2", "XM4/2", "XM4/2", "XM3/2", "dP:XM3/2",
            "XMoffg", "XMoffl", "XMbpx", "XMbpp"]),
     ("p", ["XMpsx", "XMpsp", "XMpsm", "dP:XMpx/2", "XMpx/2", "XMpp/2", "XMpm/2", "XMpm/2",
-           "XMpp/2", "XMpx/2", "dP:XMpx/2", "XMps7", "XMp7", "XMps1", "XMp1"]),
+           "XMpp/2", "XMpx/2", "dP:XMpx/2", "XMps7", "XMp7/2", "XMp1", "XMp7/2", "XMps1"]),
     ("p", ["XMpcx", "XMpcp", "XMpcm", "XMpc7", "XMpc1"]),
 ]
 PORTS = "y x xs zp zm7 zm1 en enb vbn vbp vcn vcp vdd vss".split()
