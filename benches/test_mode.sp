@@ -61,36 +61,46 @@ alter @ven[pwl] = [ 0 0 5u 0 5.005u $&supply 1 $&supply ]
 alter @vtest[dc] = $&supply
 * The count needs only a few parts in 1e4 of the period, and every
 * clock edge costs steps, so reltol is 1e-3. abstol is below the
-* picoamperes of the vref divider. The run stops once done is up.
+* picoamperes of the vref divider. ngspice lowers trtol to 1 for a
+* circuit with XSPICE devices, and xtrtol puts the usual 7 back. The
+* run stops once done is up.
+set xtrtol=2
 let half_supply = supply/2
 stop when v(done) > $&half_supply
-tran 20n 800u 0 50n
+tran 20n 400u 0 50n
 
+* ---------------------------------------------------------------
+* Count word for the post script
+wrdata test_nodea.dat v(xdut.nodea)-v(xdut.vref) v(done)
+* ---------------------------------------------------------------
+* done rises one clock after the word, so the last point holds a
+* settled word.
 let f0 = $f0_value
-meas tran t_done when v(done)=$&supply/2 rise=1
+let clock_period = 1u
 let last = length(v(done)) - 1
-let count = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9
-  let level = v(c{$bit})
-  if level[last] > supply/2
-    let count = count + weight
-  end
-  let weight = 2*weight
-end
-echo "count = $&count"
+let done_level = v(done)[last]
+let level0 = v(c0)[last]
+let level1 = v(c1)[last]
+let level2 = v(c2)[last]
+let level3 = v(c3)[last]
+let level4 = v(c4)[last]
+let level5 = v(c5)[last]
+let level6 = v(c6)[last]
+let level7 = v(c7)[last]
+let level8 = v(c8)[last]
+let level9 = v(c9)[last]
+print f0 supply clock_period done_level level0 level1 level2 level3 level4
++ level5 level6 level7 level8 level9 > test_count.txt
 
-* eight oscillation periods of the 1 MHz clock
-let f_test = 8/(count*1u)
-let f_test_khz = f_test/1e3
-let f_error_pct = 100*abs(f_test - f0)/f0
-echo "f_test_khz = $&f_test_khz"
-echo "f_error_pct = $&f_error_pct"
-
-* node A swing over the counted periods
+* ---------------------------------------------------------------
+* Node A swing over the counted periods
+* ---------------------------------------------------------------
+let half_supply = supply/2
+meas tran t_done when v(done)=$&half_supply rise=1
+let t_end = t_done - clock_period
+let t_start = t_end - 8/f0
 let swing_a = abs(v(xdut.nodea) - v(xdut.vref))
-let t_start = t_done - 8/f0
-meas tran peak_a max swing_a from=$&t_start to=$&t_done
+meas tran peak_a max swing_a from=$&t_start to=$&t_end
 let peak_a_count_mv = peak_a*1e3
 echo "peak_a_count_mv = $&peak_a_count_mv"
 .endc

@@ -22,7 +22,7 @@ Xsequencer clkg rst_n test cmp loop_close cmp_clk_en
 + vddl vss test_sequencer
 
 * comparator clock gate
-Xcmpgate cmp_clk clkg cmp_clk_en vddl vss sg13g2_lgcp_1
+Xcmpgate clkg cmp_clk_en cmp_clk vddl vss cmp_clock_gate
 
 Xcomparator cmp_clk nodea vref cmp vddl vss strongarm
 

@@ -17,8 +17,8 @@ module test_sequencer (
     // ---------------------------------------------------------------
     // Sequence lengths
     // ---------------------------------------------------------------
-    localparam SETTLE_CYCLES = 150;
-    localparam RING_CYCLES   = 300;
+    localparam SETTLE_CYCLES = 60;
+    localparam RING_CYCLES   = 100;
     localparam SKIP_EDGES    = 2;
     localparam COUNT_EDGES   = 8;
 
@@ -28,6 +28,8 @@ module test_sequencer (
     reg       closed;
     reg       sampling;
     reg       finished;
+    reg       reported;
+    reg       gate_open;
     reg [3:0] edges;
     reg [9:0] cycles;
     wire      rise;
@@ -49,6 +51,7 @@ module test_sequencer (
             closed   <= 1'b0;
             sampling <= 1'b0;
             finished <= 1'b0;
+            reported <= 1'b0;
             edges    <= 0;
             cycles   <= 0;
         end else if (!test) begin
@@ -58,12 +61,14 @@ module test_sequencer (
             closed   <= 1'b0;
             sampling <= 1'b0;
             finished <= 1'b0;
+            reported <= 1'b0;
             edges    <= 0;
             cycles   <= 0;
         end else begin
             cmp_meta <= cmp;
             cmp_sync <= cmp_meta;
             cmp_last <= cmp_sync;
+            reported <= finished;
 
             if (!closed) begin
                 if (cycles == SETTLE_CYCLES - 1) begin
@@ -98,12 +103,27 @@ module test_sequencer (
     end
 
     // ---------------------------------------------------------------
+    // Comparator clock enable
+    // ---------------------------------------------------------------
+    // Changed while clk is low, so the static gate after it passes
+    // whole clock pulses only.
+    always @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            gate_open <= 1'b0;
+        else
+            gate_open <= test & sampling;
+    end
+
+    // ---------------------------------------------------------------
     // Outputs
     // ---------------------------------------------------------------
     // Qualified by test directly, so they drop without a clock edge.
+    // The count word stays at zero until the count is complete, so the
+    // output drivers do not switch while the oscillation is counted,
+    // and done follows one clock later, once the word has settled.
     assign loop_close = test & closed;
-    assign cmp_clk_en = test & sampling;
-    assign count      = (test & sampling & counting) ? cycles : 10'd0;
-    assign done       = test & finished;
+    assign cmp_clk_en = test & gate_open;
+    assign count      = (test & finished) ? cycles : 10'd0;
+    assign done       = test & reported;
 
 endmodule
