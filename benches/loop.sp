@@ -155,29 +155,8 @@ let t_b = -v(xb_b)/v(xo_b)
 let t_l = -v(xl_l)/v(xo_l)
 let t_h = -v(hx_h)/v(xo_h)
 
-* The return ratio also holds the filter's own loops, which pass 0 dB
-* near f0, so the margin is read at the last crossing and wrapped
-* into +-180 deg.
-let pm_deg = 360
-foreach pos s b l h
-  let db_$pos = db(t_$pos)
-  let ph_$pos = 180/pi*cph(t_$pos)
-  meas ac fc_$pos when db_$pos=0 fall=last
-  meas ac phc_$pos find ph_$pos at=fc_$pos
-  let pm = 180 + phc_$pos
-  let pm_{$pos}_deg = pm - 360*floor((pm + 180)/360)
-  let fc_{$pos}_mhz = fc_$pos/1e6
-  let pm_deg = min(pm_deg, pm_{$pos}_deg)
-end
-
-echo "pm_s_deg = $&pm_s_deg"
-echo "pm_b_deg = $&pm_b_deg"
-echo "pm_l_deg = $&pm_l_deg"
-echo "pm_h_deg = $&pm_h_deg"
-echo "fc_s_mhz = $&fc_s_mhz"
-echo "fc_b_mhz = $&fc_b_mhz"
-echo "fc_l_mhz = $&fc_l_mhz"
-echo "fc_h_mhz = $&fc_h_mhz"
-echo "pm_deg = $&pm_deg"
+* real and imaginary parts for the post script
+wrdata loop_return.dat real(t_s) imag(t_s) real(t_b) imag(t_b)
++ real(t_l) imag(t_l) real(t_h) imag(t_h)
 .endc
 .end
