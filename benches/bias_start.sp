@@ -1,8 +1,22 @@
-bias_gen start-up from an enable step and from a slow supply ramp
+bias_gen start-up from an enable step, a slow supply ramp and supply dips
 * ---------------------------------------------------------------
-* bias_start.sp  bias_gen start-up time, enable and ramp
+* bias_start.sp  bias_gen start-up time, enable, ramp and dips
 * ---------------------------------------------------------------
 .option num_threads=1 method=gear reltol=1e-4
+
+* ---------------------------------------------------------------
+* Event times
+* ---------------------------------------------------------------
+.param t_ramp_end = 1.01m
+.param t_dip      = 300u
+.param t_edge     = 100n
+.param t_dip_end  = {t_dip + 10u + 2*t_edge}
+.param t_stop     = 1.4m
+.param t_late     = 1.35m
+.csparam ramp_end = {t_ramp_end}
+.csparam dip_end  = {t_dip_end}
+.csparam late     = {t_late}
+.csparam stop     = {t_stop}
 
 * ---------------------------------------------------------------
 * Case A: enable step, supply already up
@@ -38,7 +52,7 @@ XMLA   nla nla vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 * ---------------------------------------------------------------
 * Case B: 1 ms supply ramp, en tied to the supply
 * ---------------------------------------------------------------
-Vddb   vddb 0 pwl(0 0 10u 0 1.01m {vdd})
+Vddb   vddb 0 pwl(0 0 10u 0 {t_ramp_end} {vdd})
 Renb   vddb enb_ 200
 XIPB   enbb enb_ vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINB   enbb enb_ 0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -63,48 +77,81 @@ Vmonb  nlb nmb 0
 XMLB   nlb nlb vddb vddb sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------
-* Run and measure
+* Enable pin of the dip cases, high from 20 us
+* ---------------------------------------------------------------
+Venp   ensp 0 pulse(0 {vdd} 20u 5n 5n 10 20)
+Renp   ensp enp 200
+
+* ---------------------------------------------------------------
+* Case C: supply dip to 0.85 V for 10 us, en high
+* ---------------------------------------------------------------
+Vddc   vddc 0 pwl(0 {vdd} {t_dip} {vdd} {t_dip + t_edge} 0.85
++                {t_dip_end - t_edge} 0.85 {t_dip_end} {vdd})
+* en as the macro's enable buffers pass it, on the dipping supply
+XIPC   enbc_ enp  vddc vddc sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XINC   enbc_ enp  0    0    sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAPC   enc_  enbc_ vddc vddc sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XANC   enc_  enbc_ 0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+Xbgc   enc_ enbc_ vbnc vbpc vcnc vcpc vddc 0 bias_gen
+
+Xlpc   lpc enc_ enbc_ vbpc vcpc vddc 0 iq_source iq=3.6
+Xhpc   hpc enc_ enbc_ vbpc vcpc vddc 0 iq_source iq=3.6
+Xbpc   bpc enc_ enbc_ vbpc vcpc vddc 0 iq_source iq=2
+Xbrc   brc enc_ enbc_ vbpc vcpc vddc 0 iq_source iq=2
+XLLC   lpc lpc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLHC   hpc hpc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLBC   bpc bpc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLRC   brc brc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+XGPC   vddc vbpc vddc vddc sg13_lv_pmos w=600u l=2u   ng=75  as=102p ad=102p ps=1.25m pd=1.25m
+XGNC   0    vbnc 0    0    sg13_lv_nmos w=700u l=2u   ng=175 as=119p ad=119p ps=1.52m pd=1.52m
+XGQC   vddc vcpc vddc vddc sg13_lv_pmos w=400u l=0.5u ng=50  as=68p  ad=68p  ps=0.83m pd=0.83m
+XGCC   0    vcnc 0    0    sg13_lv_nmos w=400u l=0.5u ng=100 as=68p  ad=68p  ps=0.87m pd=0.87m
+
+XMRC   nmc vbnc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vmonc  nlc nmc 0
+XMLC   nlc nlc vddc vddc sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------
+* Case D: supply dip to 0 V for 10 us, en high
+* ---------------------------------------------------------------
+Vddd   vddd 0 pwl(0 {vdd} {t_dip} {vdd} {t_dip + t_edge} 0
++                {t_dip_end - t_edge} 0 {t_dip_end} {vdd})
+* en as the macro's enable buffers pass it, on the dipping supply
+XIPD   enbd_ enp  vddd vddd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XIND   enbd_ enp  0    0    sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XAPD   end_  enbd_ vddd vddd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+XAND   end_  enbd_ 0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+Xbgd   end_ enbd_ vbnd vbpd vcnd vcpd vddd 0 bias_gen
+
+Xlpd   lpd end_ enbd_ vbpd vcpd vddd 0 iq_source iq=3.6
+Xhpd   hpd end_ enbd_ vbpd vcpd vddd 0 iq_source iq=3.6
+Xbpd   bpd end_ enbd_ vbpd vcpd vddd 0 iq_source iq=2
+Xbrd   brd end_ enbd_ vbpd vcpd vddd 0 iq_source iq=2
+XLLD   lpd lpd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLHD   hpd hpd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLBD   bpd bpd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLRD   brd brd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+XGPD   vddd vbpd vddd vddd sg13_lv_pmos w=600u l=2u   ng=75  as=102p ad=102p ps=1.25m pd=1.25m
+XGND   0    vbnd 0    0    sg13_lv_nmos w=700u l=2u   ng=175 as=119p ad=119p ps=1.52m pd=1.52m
+XGQD   vddd vcpd vddd vddd sg13_lv_pmos w=400u l=0.5u ng=50  as=68p  ad=68p  ps=0.83m pd=0.83m
+XGCD   0    vcnd 0    0    sg13_lv_nmos w=400u l=0.5u ng=100 as=68p  ad=68p  ps=0.87m pd=0.87m
+
+XMRD   nmd vbnd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vmond  nld nmd 0
+XMLD   nld nld vddd vddd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------
+* Run
 * ---------------------------------------------------------------
 .control
-save i(vmona) i(vmonb) v(ena) v(vdda)
-tran 20n 1.4m 0 50n
+save i(vmona) i(vmonb) i(vmonc) i(vmond) v(ena) v(vdda)
+tran 20n $&stop 0 50n
 
-* Both copies end at the same supply; the mean over the last 50 us,
-* 1.33 ms after the enable and 0.34 ms after the ramp, is the final value.
-let late   = time ge 1.35m
-let finala = mean(i(vmona)*late)/mean(late)
-let finalb = mean(i(vmonb)*late)/mean(late)
-
-* last sample outside the 1 % band
-let outa   = abs(i(vmona)/finala - 1) gt 0.01
-let outb   = abs(i(vmonb)/finalb - 1) gt 0.01
-let lasta  = vecmax(time*outa)
-let lastb  = vecmax(time*outb)
-
-* enable instant: en at half supply
-let vfinal = vecmax(v(vdda))
-let below  = v(ena) lt vfinal/2
-let ten    = vecmax(time*below)
-
-let enable_us = (lasta - ten)*1e6
-let ramp_us   = (lastb - 1.01m)*1e6
-if ramp_us lt 0
-  let ramp_us = 0
-end
-
-* a ramp copy that never reached the enabled current has not started
-if abs(finalb/finala - 1) gt 0.01
-  let ramp_us = (1.4m - 1.01m)*1e6
-end
-let start_us  = enable_us
-if ramp_us gt enable_us
-  let start_us = ramp_us
-end
-
-echo "final reference current (A), enable case and ramp case:" $&finala $&finalb
-print enable_us
-print ramp_us
-print start_us
+* waveforms and event times for the post script
+wrdata bias_start.dat i(vmona) i(vmonb) i(vmonc) i(vmond) v(ena) v(vdda)
+print ramp_end dip_end late stop > bias_times.txt
 .endc
 
 .end

@@ -71,7 +71,6 @@ tran 20n 400u 0 50n
 
 * ---------------------------------------------------------------
 * Count word for the post script
-wrdata test_nodea.dat v(xdut.nodea)-v(xdut.vref) v(done)
 * ---------------------------------------------------------------
 * done rises one clock after the word, so the last point holds a
 * settled word.
