@@ -37,38 +37,35 @@ def pcell(name, params):
 # ---------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------
-# MOS rows: name, w, l, drain, gate, source, one finger each. Devices
-# of 8 um and 32 um are split into 4 um fingers. "tie" is a well or
-# substrate tap.
+# MOS rows: name, w, l, drain, gate, source, one finger each. Fingers
+# stay at the schematic's 8 um pMOS and 4 um nMOS, because the kit's
+# threshold depends on finger width and the macro copies vbp and vbn
+# with those fingers. "tie" is a well or substrate tap.
 def unit(name, w, l, drain, gate, source):
     return (name, w, l, drain, gate, source)
 
 
-MIRROR_P = {
-    "P1": ("vbp", "vbp", "vdd"),
-    "P2": ("nd1", "vbp", "vdd"),
-    "P4": ("np4", "vbp", "vdd"),
-    "P5": ("nq5", "vbp", "vdd"),
-}
-CASCODE_P = {
-    "P3":  ("vcp", "vcp", "nc3"),
-    "P4C": ("nq4", "vcp", "np4"),
-}
-PMOS = (
-    ["tie", unit("dummy", 4, 2, "vdd", "vdd", "vdd")]
-    + [unit(name, 4, 2, *MIRROR_P[name]) for name in ("P1", "P2", "P4", "P5")]
-    + ["tie"]
-    + [unit(name, 4, 2, *MIRROR_P[name]) for name in ("P5", "P4", "P2", "P1")]
-    + [unit("dummy", 4, 2, "vdd", "vdd", "vdd"), unit("SC", 2, 2, "kick", "vbp", "vdd"), "tie",
-       unit("dummy", 4, 0.5, "vdd", "vdd", "vdd")]
-    + [unit(name, 4, 0.5, *CASCODE_P[name]) for name in ("P3", "P4C", "P4C", "P3")]
-    + [unit("dummy", 4, 0.5, "vdd", "vdd", "vdd"),
-       unit("SE", 1, 0.13, "sup", "enb", "vdd"),
-       unit("SI", 0.5, 1, "ng", "kick", "sup"),
-       unit("U1", 0.5, 0.5, "vbp", "en", "vdd"),
-       unit("U3", 0.5, 0.5, "vcp", "en", "vdd"),
-       "tie"]
-)
+PMOS = [
+    "tie",
+    unit("dummy", 8, 2, "vdd", "vdd", "vdd"),
+    unit("P5", 8, 2, "nq5", "vbp", "vdd"),
+    unit("P1", 8, 2, "vbp", "vbp", "vdd"),
+    unit("P2", 8, 2, "nd1", "vbp", "vdd"),
+    unit("P4", 8, 2, "np4", "vbp", "vdd"),
+    unit("dummy", 8, 2, "vdd", "vdd", "vdd"),
+    unit("SC", 2, 2, "kick", "vbp", "vdd"),
+    "tie",
+    unit("dummy", 8, 0.5, "vdd", "vdd", "vdd"),
+    unit("P3", 8, 0.5, "vcp", "vcp", "nc3"),
+    unit("P4C", 8, 0.5, "nq4", "vcp", "np4"),
+    unit("dummy", 8, 0.5, "vdd", "vdd", "vdd"),
+    "tie",
+    unit("SE", 1, 0.13, "sup", "enb", "vdd"),
+    unit("SI", 0.5, 1, "ng", "kick", "sup"),
+    unit("U1", 0.5, 0.5, "vbp", "en", "vdd"),
+    unit("U3", 0.5, 0.5, "vcp", "en", "vdd"),
+    "tie",
+]
 
 # beta-multiplier pair in common centroid: eight N2 fingers around N1,
 # with the N3 and N4 copies beside it
@@ -211,15 +208,14 @@ def nets_of(devices, pick):
 # ---------------------------------------------------------------
 # bottom to top: passives, nMOS, pMOS
 PASSIVE_HEIGHT = 76.0
-MOS_HEIGHT = 4.0
 rows = [
     ("r", PASSIVE_HEIGHT,
      [lower for _, _, lower, _ in RESISTORS] + [CAP[2]],
      [upper for _, _, _, upper in RESISTORS] + [CAP[3]]),
-    ("n", MOS_HEIGHT,
+    ("n", 4.0,
      nets_of(NMOS, lambda d: [d[4]] if d != "tie" else []),
      nets_of(NMOS, lambda d: [d[5], d[3]] if d != "tie" else ["vss"])),
-    ("p", MOS_HEIGHT,
+    ("p", 8.0,
      nets_of(PMOS, lambda d: [d[4]] if d != "tie" else []),
      nets_of(PMOS, lambda d: [d[5], d[3]] if d != "tie" else ["vdd"])),
 ]
@@ -242,7 +238,7 @@ for row, height, down, up in rows:
 ends = [passive_row(row_y["r"], PASSIVE_HEIGHT, "r"),
         mos_row(NMOS, "nmos", row_y["n"], "n"),
         mos_row(PMOS, "pmos", row_y["p"], "p")]
-box("NWell", -0.6, row_y["p"] - 0.9, ends[2] - GAP + 0.6, row_y["p"] + MOS_HEIGHT + 0.5)
+box("NWell", -0.6, row_y["p"] - 0.9, ends[2] - GAP + 0.6, row_y["p"] + 8.5)
 
 # ---------------------------------------------------------------
 # Straps, tracks and joins
