@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout filter test signoff tracking powerup crossings clean
+.PHONY: all build layout own-rules filter test signoff tracking powerup crossings clean
 
 all: build
 
@@ -31,6 +31,11 @@ build/gds/.built: $(LAYOUT_SCRIPTS)
 	for script in $(LAYOUT_SCRIPTS); do klayout -zz -r $$script || exit 1; done
 	touch $@
 
+# LU.b and wide-line spacing on every built GDS. An empty build/gds
+# passes the pattern itself, which the script reports as missing.
+own-rules: layout
+	$(PYTHON) scripts/own_rules.py build/gds/*.gds
+
 # ---------------------------------------------------------------
 # Main job: the filter at typical
 # ---------------------------------------------------------------
@@ -41,7 +46,7 @@ filter: build
 # ---------------------------------------------------------------
 # Tests of the project's own measurement code and logic build
 # ---------------------------------------------------------------
-test: build
+test: build own-rules
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
