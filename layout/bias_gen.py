@@ -118,10 +118,9 @@ VIA = 0.095
 straps = []          # x, y, channel, net
 
 
-def mos_row(devices, kind, y, row):
+def mos_row(devices, kind, y, row, x):
     tie_kind, tie_net = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
     tie = pcell(tie_kind, {"w": "1u", "l": "1u"})
-    x = 0.0
     for device in devices:
         if device == "tie":
             top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(x, y)))
@@ -160,7 +159,7 @@ def stack(x, y, upto):
     square("Metal2", x, y, 0.2)
 
 
-def passive_row(y, height, row):
+def passive_row(y, row):
     x = 0.0
     for name, length, lower, upper in RESISTORS:
         cell = pcell("rppd", {"w": "1u", "l": f"{length}u", "b": 10})
@@ -174,24 +173,26 @@ def passive_row(y, height, row):
             square("Via1", xc, yc, VIA)
             straps.append((xc, yc, row + channel, net))
         x += cell.dbbox().width() + 1.5
+    return x
 
-    # MIM: bottom plate out on a Metal5 tab, top plate on TopMetal1 to
-    # a Metal5 island
+
+def place_cap(x0, y0, channel):
+    """MIM with both plates strapped down: the bottom plate from a Metal5
+    tab, the top plate over TopMetal1 to a Metal5 island."""
     name, size, lower, upper = CAP
     cell = pcell("cmim", {"w": f"{size}u", "l": f"{size}u"})
-    x0 = x + 0.6
-    y0 = y + height - size - 4.0
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, y0)))
-    xc = x0 + size / 2
-    box("Metal5", xc - 0.6, y0 - 0.6, xc + 0.6, y0 - 2.0)
-    stack(xc, y0 - 1.5, 5)
-    straps.append((xc, y0 - 1.5, row + "_down", lower))
-    box("TopMetal1", xc - 1.0, y0 + size - 1.5, xc + 1.0, y0 + size + 3.6)
-    box("Metal5", xc - 0.8, y0 + size + 1.5, xc + 0.8, y0 + size + 3.1)
-    square("TopVia1", xc, y0 + size + 2.3, 0.21)
-    stack(xc, y0 + size + 2.3, 5)
-    straps.append((xc, y0 + size + 2.3, row + "_up", upper))
-    return x0 + size + 1.0
+    xb = x0 + 1.5
+    box("Metal5", xb - 0.6, y0 - 0.6, xb + 0.6, y0 - 2.0)
+    stack(xb, y0 - 1.5, 5)
+    straps.append((xb, y0 - 1.5, channel, lower))
+    xt = x0 + size - 1.5
+    box("TopMetal1", xt - 1.0, y0 + size - 1.5, xt + 1.0, y0 + size + 3.6)
+    box("Metal5", xt - 0.8, y0 + size + 1.5, xt + 0.8, y0 + size + 3.1)
+    square("TopVia1", xt, y0 + size + 2.3, 0.21)
+    stack(xt, y0 + size + 2.3, 5)
+    straps.append((xt, y0 + size + 2.3, channel, upper))
+    return y0 + size + 3.6
 
 
 def nets_of(devices, pick):
@@ -203,42 +204,49 @@ def nets_of(devices, pick):
     return found
 
 
-# ---------------------------------------------------------------
-# Rows
-# ---------------------------------------------------------------
-# bottom to top: passives, nMOS, pMOS
-PASSIVE_HEIGHT = 76.0
-rows = [
-    ("r", PASSIVE_HEIGHT,
-     [lower for _, _, lower, _ in RESISTORS] + [CAP[2]],
-     [upper for _, _, _, upper in RESISTORS] + [CAP[3]]),
-    ("n", 4.0,
-     nets_of(NMOS, lambda d: [d[4]] if d != "tie" else []),
-     nets_of(NMOS, lambda d: [d[5], d[3]] if d != "tie" else ["vss"])),
-    ("p", 8.0,
-     nets_of(PMOS, lambda d: [d[4]] if d != "tie" else []),
-     nets_of(PMOS, lambda d: [d[5], d[3]] if d != "tie" else ["vdd"])),
-]
+def add_channel(name, nets, y, downward=False):
+    nets = list(dict.fromkeys(nets))
+    for index, net in enumerate(nets):
+        offset = (len(nets) - 1 - index) if downward else index
+        channels[(name, net)] = y + offset * TRACK_PITCH
+    return y + (len(nets) - 1) * TRACK_PITCH
 
+
+# ---------------------------------------------------------------
+# Floor plan
+# ---------------------------------------------------------------
+# The resistors stand on the left. The nMOS row, the pMOS row and the
+# MIM above them are stacked on the right, within the resistors' height.
 channels = {}
-row_y = {}
-y = 0.0
-for row, height, down, up in rows:
-    down = list(dict.fromkeys(down))
-    up = list(dict.fromkeys(up))
-    for index, net in enumerate(down):
-        channels[(row + "_down", net)] = y + (len(down) - 1 - index) * TRACK_PITCH
-    y += (len(down) - 1) * TRACK_PITCH + 1.3
-    row_y[row] = y
-    y += height + 0.6
-    for index, net in enumerate(up):
-        channels[(row + "_up", net)] = y + index * TRACK_PITCH
-    y += (len(up) - 1) * TRACK_PITCH + 1.0
+res_height = max(pcell("rppd", {"w": "1u", "l": f"{length}u", "b": 10}).dbbox().height()
+                 for _, length, _, _ in RESISTORS)
 
-ends = [passive_row(row_y["r"], PASSIVE_HEIGHT, "r"),
-        mos_row(NMOS, "nmos", row_y["n"], "n"),
-        mos_row(PMOS, "pmos", row_y["p"], "p")]
-box("NWell", -0.6, row_y["p"] - 0.9, ends[2] - GAP + 0.6, row_y["p"] + 8.5)
+y = add_channel("r_down", [lower for _, _, lower, _ in RESISTORS], 0.0, downward=True)
+res_y = y + 1.3
+
+n_down = nets_of(NMOS, lambda d: [d[4]] if d != "tie" else [])
+n_up = nets_of(NMOS, lambda d: [d[5], d[3]] if d != "tie" else ["vss"])
+p_down = nets_of(PMOS, lambda d: [d[4]] if d != "tie" else [])
+p_up = nets_of(PMOS, lambda d: [d[5], d[3]] if d != "tie" else ["vdd"]) + [CAP[2], CAP[3]]
+
+y = add_channel("n_down", n_down, res_y, downward=True)
+n_y = y + 1.3
+y = add_channel("n_up", n_up, n_y + 4.6)
+y = add_channel("p_down", p_down, y + 1.0, downward=True)
+p_y = y + 1.3
+y = add_channel("p_up", p_up, p_y + 8.6)
+cap_y = y + 2.5
+
+res_end = passive_row(res_y, "r")
+mos_x = res_end + 1.0
+n_end = mos_row(NMOS, "nmos", n_y, "n", mos_x)
+p_end = mos_row(PMOS, "pmos", p_y, "p", mos_x)
+box("NWell", mos_x - 0.6, p_y - 0.9, p_end - GAP + 0.6, p_y + 8.5)
+stack_top = place_cap(p_end + 1.0, cap_y, "p_up")
+
+add_channel("r_up", [upper for _, _, _, upper in RESISTORS],
+            res_y + max(res_height, stack_top - res_y) + 0.6)
+ends = [res_end, n_end, p_end + 10.0]
 
 # ---------------------------------------------------------------
 # Straps, tracks and joins
