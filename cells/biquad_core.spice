@@ -66,8 +66,9 @@ Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=4
 * ---------------------------------------------------------------
 * R1 and R2 are series strings of one 10 um wide rppd unit, so their
 * ratio is set by count and the body capacitance is spread along the
-* line as on silicon. The unit length sets the typical f0 at 48.6 kHz,
-* conveyor x resistance included.
+* line as on silicon. The unit length puts f0 of the extracted core
+* equally far inside 40 kHz at slow_cold and 60 kHz at fast_hot, about
+* 0.8% each, conveyor x resistance included.
 *
 * The units nearest each x terminal lie over an n-well tied to the node
 * that the conveyor follows (node A for R1, node B for R2). A body at
@@ -76,7 +77,7 @@ Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=4
 * damp the loop by about 8%. With the first 3 of 6 units of R1 and the
 * first 5 of 12 units of R2 over the well, that current nets to zero at
 * the copied ends, and what is left lands on the capacitor nodes.
-.param runit_l = 310.5u
+.param runit_l = 312.3u
 
 * R1: 6 units from x of the low-pass conveyor to the summing node
 XR1_1 xl   r1_1 nodea rppd w=10u l=runit_l
