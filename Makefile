@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout own-rules filter test signoff tracking powerup crossings width pictures clean
+.PHONY: all build layout extract own-rules filter test signoff tracking powerup crossings width pictures clean
 
 all: build
 
@@ -55,17 +55,22 @@ signoff: build
 # ---------------------------------------------------------------
 # Runs kept outside CI
 # ---------------------------------------------------------------
+# They take the drawn cells from build/extracted, which signoff extract
+# writes with the schematic's port order.
+extract: layout
+	signoff extract $(CONFIG)
+
 # y-to-x tracking of each conveyor with its resistor on x, at
 # slow_cold and at the crossings
 EXTRA_CORNERS := slow_cold_1v32 fast_hot_1v08 fast_hot_wcs slow_cold_bcs
 
-tracking: build
+tracking: build extract
 	for corner in slow_cold $(EXTRA_CORNERS); do \
 	  scripts/run_extra.sh benches/extra/ccii_tracking.sp $$corner build/extra/tracking_$$corner || exit 1; \
 	done
 
 # precharge of sum after an all-zero power-up, at the three corners
-powerup: build
+powerup: build extract
 	for corner in tt slow_cold fast_hot; do \
 	  scripts/run_extra.sh benches/extra/keeper_powerup.sp $$corner build/extra/powerup_$$corner || exit 1; \
 	done
@@ -74,7 +79,7 @@ powerup: build
 # transistors and passives
 CROSSING_BENCHES := bp_ac br_ac ccii_char loop supply bias_start enable
 
-crossings: build
+crossings: build extract
 	for corner in $(EXTRA_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    post=; [ $$bench = enable ] && post="$(PYTHON) benches/post/settle.py"; \
@@ -85,7 +90,7 @@ crossings: build
 	done
 
 # f0 with the rppd units 30 nm narrower at slow_cold and wider at fast_hot
-width: build
+width: build extract
 	for case in "slow_cold 9.97u narrow" "fast_hot 10.03u wide"; do \
 	  set -- $$case; dir=build/extra/width_$$3; mkdir -p $$dir/cells; \
 	  sed "s/rppd w=10u/rppd w=$$2/" cells/biquad_core.spice > $$dir/cells/biquad_core.spice; \

@@ -55,8 +55,15 @@ INIT
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+  # drawn cells from their extraction (make extract), the rest as drawn
   for cell in "$root"/cells/*.spice; do
-    [ "$(basename "$cell")" = biquad_core.spice ] || echo ".include $cell"
+    name="$(basename "$cell")"
+    [ "$name" = biquad_core.spice ] && continue
+    if [ -f "$root/build/extracted/$name" ]; then
+      echo ".include $root/build/extracted/$name"
+    else
+      echo ".include $cell"
+    fi
   done
   # the co-simulated logic is taken with its path filled in
   tail -n +2 "$deck" | sed -e "s|\$ROOT|$root|g" \
