@@ -39,10 +39,9 @@ save v(b7) v(sum)
 dc Ileg -1.75u 1.75u 3.5u
 let drop = v(b7) - v(sum)
 let ron_kohm = (drop[1] - drop[0])/3.5u/1e3
-let drop_low  = drop[0]
-let drop_high = drop[1]
-echo "drop at -1.75 uA and +1.75 uA (V):" $&drop_low $&drop_high
-print ron_kohm
+let drop_low_mv  = drop[0]*1e3
+let drop_high_mv = drop[1]*1e3
+print ron_kohm drop_low_mv drop_high_mv
 .endc
 
 .end

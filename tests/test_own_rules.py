@@ -51,6 +51,7 @@ def assert_caught(result, rule, count=1):
 # ---------------------------------------------------------------
 def test_latchup_inside_reach(tmp_path):
     assert_clean(judge(cases.latchup(19.9), tmp_path, "lu_19_9"))
+    assert_clean(judge(cases.latchup(20.0), tmp_path, "lu_20_0"))
 
 
 def test_latchup_outside_reach(tmp_path):
@@ -72,6 +73,13 @@ def test_latchup_diagonal(tmp_path):
 def test_latchup_ignores_well_and_pplus(tmp_path):
     assert_clean(judge(cases.latchup(30, nwell=True), tmp_path, "lu_nwell"))
     assert_clean(judge(cases.latchup(30, psd=True), tmp_path, "lu_pplus"))
+
+
+def test_latchup_well_edge(tmp_path):
+    assert_clean(judge(cases.latchup_well_edge(21.0), tmp_path, "lu_edge_21_0"))
+    result = judge(cases.latchup_well_edge(21.1), tmp_path, "lu_edge_21_1")
+    assert_caught(result, "LU.b")
+    assert "(21.000, 0.000) to (21.100, 1.000)" in result.stdout
 
 
 def test_latchup_needs_a_real_tie(tmp_path):
@@ -100,7 +108,10 @@ WIDE = [
     ("Mn.e",   "Metal4",    0.39,  1.0, 0.24, 0.2),
     ("Mn.e",   "Metal5",    0.39,  1.0, 0.24, 0.2),
     ("Mn.f",   "Metal1",    10.0, 10.0, 0.60, 0.5),
+    ("Mn.f",   "Metal2",    10.0, 10.0, 0.60, 0.5),
     ("Mn.f",   "Metal3",    10.0, 10.0, 0.60, 0.5),
+    ("Mn.f",   "Metal4",    10.0, 10.0, 0.60, 0.5),
+    ("Mn.f",   "Metal5",    10.0, 10.0, 0.60, 0.5),
     ("TM2.bR", "TopMetal2", 5.0,  50.0, 5.00, 2.0),
 ]
 STEP = 0.01

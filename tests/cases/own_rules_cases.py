@@ -90,6 +90,16 @@ def latchup_tie_in_well(reach):
     return drawing
 
 
+def latchup_well_edge(edge):
+    """N+ from x = 3 to 31 that enters NWell at x = edge, so only the
+    part left of the edge must lie within reach of the tie."""
+    drawing = Drawing()
+    drawing.tie(0, 0)
+    drawing.box(ACTIV, 3, 0, 31, 1)
+    drawing.box(NWELL, edge, -1, 35, 2)
+    return drawing
+
+
 def latchup_two(reach):
     drawing = Drawing()
     drawing.tie(0, 0)
