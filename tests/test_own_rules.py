@@ -73,6 +73,7 @@ def test_latchup_diagonal(tmp_path):
 def test_latchup_ignores_well_and_pplus(tmp_path):
     assert_clean(judge(cases.latchup(30, nwell=True), tmp_path, "lu_nwell"))
     assert_clean(judge(cases.latchup(30, psd=True), tmp_path, "lu_pplus"))
+    assert_clean(judge(cases.latchup(30, nsd_block=True), tmp_path, "lu_nsd_block"))
 
 
 def test_latchup_well_edge(tmp_path):

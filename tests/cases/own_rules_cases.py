@@ -60,6 +60,8 @@ def latchup(reach, **options):
         drawing.box(NWELL, 2, -1, 2 + reach, 2)
     if options.get("psd"):
         drawing.box(PSD, 2.8, -0.2, 1.2 + reach, 1.2)
+    if options.get("nsd_block"):
+        drawing.box(NSD_BLOCK, 2.8, -0.2, 1.2 + reach, 1.2)
     return drawing
 
 
