@@ -60,6 +60,8 @@ def latchup(reach, **options):
         drawing.box(NWELL, 2, -1, 2 + reach, 2)
     if options.get("psd"):
         drawing.box(PSD, 2.8, -0.2, 1.2 + reach, 1.2)
+    if options.get("nsd_block"):
+        drawing.box(NSD_BLOCK, 2.8, -0.2, 1.2 + reach, 1.2)
     return drawing
 
 
@@ -87,6 +89,16 @@ def latchup_tie_in_well(reach):
     drawing.tie(0, 0)
     drawing.box(NWELL, -1, -1, 2, 2)
     drawing.box(ACTIV, 3, 0, 1 + reach, 1)
+    return drawing
+
+
+def latchup_well_edge(edge):
+    """N+ from x = 3 to 31 that enters NWell at x = edge, so only the
+    part left of the edge must lie within reach of the tie."""
+    drawing = Drawing()
+    drawing.tie(0, 0)
+    drawing.box(ACTIV, 3, 0, 31, 1)
+    drawing.box(NWELL, edge, -1, 35, 2)
     return drawing
 
 
