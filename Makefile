@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout extract own-rules filter test signoff tracking powerup crossings width pictures clean
+.PHONY: all build layout extract own-rules filter test signoff tracking powerup crossings $(CROSSING_RUNS) width pictures clean
 
 all: build
 
@@ -79,14 +79,17 @@ powerup: build extract
 # transistors and passives
 CROSSING_BENCHES := bp_ac br_ac ccii_char loop supply bias_start enable
 
-crossings: build extract
-	for corner in $(EXTRA_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    post=; [ $$bench = enable ] && post="$(PYTHON) benches/post/settle.py"; \
-	    [ -f benches/post/$$bench.py ] && post="$(PYTHON) benches/post/$$bench.py"; \
-	    echo "== $$bench $$corner"; \
-	    scripts/run_extra.sh benches/$$bench.sp $$corner build/extra/crossings_$$corner/$$bench "$$post" || exit 1; \
-	  done; \
+CROSSING_RUNS := $(addprefix crossings-,$(EXTRA_CORNERS))
+
+crossings: $(CROSSING_RUNS)
+
+# one target for each corner, so that make -j4 runs the corners at once
+crossings-%: build extract
+	for bench in $(CROSSING_BENCHES); do \
+	  post=; [ $$bench = enable ] && post="$(PYTHON) benches/post/settle.py"; \
+	  [ -f benches/post/$$bench.py ] && post="$(PYTHON) benches/post/$$bench.py"; \
+	  echo "== $$bench $*"; \
+	  scripts/run_extra.sh benches/$$bench.sp $* build/extra/crossings_$*/$$bench "$$post" || exit 1; \
 	done
 
 # f0 with the rppd units 30 nm narrower at slow_cold and wider at fast_hot
