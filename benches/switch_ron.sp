@@ -41,7 +41,8 @@ let drop = v(b7) - v(sum)
 let ron_kohm = (drop[1] - drop[0])/3.5u/1e3
 let drop_low_mv  = drop[0]*1e3
 let drop_high_mv = drop[1]*1e3
-print ron_kohm drop_low_mv drop_high_mv
+let drop_peak_mv = vecmax(abs(drop))*1e3
+print ron_kohm drop_low_mv drop_high_mv drop_peak_mv
 .endc
 
 .end

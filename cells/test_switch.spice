@@ -19,13 +19,13 @@ XIv_n  close loopb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * ---------------------------------------------------------------
 * Changeover of the 7/8 leg
 * ---------------------------------------------------------------
-* 1 um gates drop 10 mV at tt and up to 102 mV at slow_cold at the
-* 1.75 uA peak leg current (switch_ron, extracted), while the off side
+* 2 um gates keep the drop at the 1.75 uA peak leg current under
+* 0.1 V at slow_cold, where 1 um gates dropped 102 mV. The off side
 * leaks only picoamperes at vref.
-XTbp_n b7 loopb bp  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTbp_p b7 close bp  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTsm_n b7 close sum vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XTsm_p b7 loopb sum vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTbp_n b7 loopb bp  vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTbp_p b7 close bp  vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTsm_n b7 close sum vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTsm_p b7 loopb sum vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---------------------------------------------------------------
 * Negative-damping leg
