@@ -83,14 +83,17 @@ CROSSING_RUNS := $(addprefix crossings-,$(EXTRA_CORNERS))
 
 crossings: $(CROSSING_RUNS)
 
-# one target for each corner, so that make -j4 runs the corners at once
+# one target for each corner, so that make -j4 runs the corners at once.
+# Every bench runs, and the target fails at the end if any of them did.
 crossings-%: build extract
-	for bench in $(CROSSING_BENCHES); do \
+	mkdir -p build/extra
+	set -o pipefail; for bench in $(CROSSING_BENCHES); do \
 	  post=; [ $$bench = enable ] && post="$(PYTHON) benches/post/settle.py"; \
 	  [ -f benches/post/$$bench.py ] && post="$(PYTHON) benches/post/$$bench.py"; \
 	  echo "== $$bench $*"; \
-	  scripts/run_extra.sh benches/$$bench.sp $* build/extra/crossings_$*/$$bench "$$post" || exit 1; \
-	done
+	  scripts/run_extra.sh benches/$$bench.sp $* build/extra/crossings_$*/$$bench "$$post" || true; \
+	done 2>&1 | tee build/extra/crossings_$*.log; \
+	! grep -q "^run_extra: " build/extra/crossings_$*.log
 
 # f0 with the rppd units 30 nm narrower at slow_cold and wider at fast_hot
 width: build extract

@@ -72,12 +72,16 @@ INIT
 
 cd "$outdir"
 ngspice -b run.sp > run.log 2>&1 || { echo "run_extra: ngspice failed, see $outdir/run.log" >&2; exit 1; }
-if grep -qi "error\|too small\|failed" run.log; then
+if grep -qi "error\|too small\|aborted\|no simulations run" run.log; then
   echo "run_extra: errors in $outdir/run.log" >&2
-  grep -i "error\|too small\|failed" run.log | head -5 >&2
+  grep -i "error\|too small\|aborted\|no simulations run" run.log | head -5 >&2
   exit 1
 fi
-grep -E '^[A-Za-z_][A-Za-z0-9_]* += ' run.log
+# a deck without a post script must print its own figures
+if ! grep -E '^[A-Za-z_][A-Za-z0-9_]* += ' run.log && [ -z "$post" ]; then
+  echo "run_extra: no figures in $outdir/run.log" >&2
+  exit 1
+fi
 if [ -n "$post" ]; then
   cd "$root"
   $post "$outdir" || { echo "run_extra: $post failed on $outdir" >&2; exit 1; }
