@@ -65,34 +65,37 @@ XMbpp  cgp  vbp  vdd  vdd sg13_lv_pmos w=5.28u l=8u as=1.795p ad=1.795p ps=11.24
 * ---------------------------------------------------------------
 * z- stage
 * ---------------------------------------------------------------
-* driver copy into a cascoded diode of eight nMOS units; short units
-* keep the mirror pole above 20 MHz
+* driver copy into a cascoded diode of eight nMOS units. The units are
+* narrow and 6 um long to raise their Vgs. This keeps the diode's gate
+* node 60 mV above the cascode source at fast_hot, where 4 um/uA units
+* left XMncd in triode and the copy 1.4% low. The mirror pole is near
+* 12 MHz.
 XMpsm  psm  enb  vdd  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpm   pdm  g    psm  vdd sg13_lv_pmos w=9.6u l=2u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 XMpcm  nd   vcp  pdm  vdd sg13_lv_pmos w=19.2u l=0.5u ng=2 as=6.528p ad=6.528p ps=39.08u pd=39.08u
 XMncd  nd   vcn  ndd  vss sg13_lv_nmos w=9.6u l=0.5u ng=2 as=3.264p ad=3.264p ps=19.88u pd=19.88u
-XMd1   ndd  nd   nsd  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMd2   ndd  nd   nsd  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMd3   ndd  nd   nsd  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMd4   ndd  nd   nsd  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMd5   ndd  nd   nsd  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMd6   ndd  nd   nsd  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMd7   ndd  nd   nsd  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMd8   ndd  nd   nsd  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMd1   ndd  nd   nsd  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMd2   ndd  nd   nsd  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMd3   ndd  nd   nsd  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMd4   ndd  nd   nsd  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMd5   ndd  nd   nsd  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMd6   ndd  nd   nsd  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMd7   ndd  nd   nsd  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMd8   ndd  nd   nsd  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 XMnsd  nsd  en   vss  vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * zm7 leg, seven units
 XMc7   zm7  vcn  nd7  vss sg13_lv_nmos w=8.4u l=0.5u ng=2 as=2.856p ad=2.856p ps=17.48u pd=17.48u
-XM71   nd7  nd   ns7  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM72   nd7  nd   ns7  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM73   nd7  nd   ns7  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM74   nd7  nd   ns7  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM75   nd7  nd   ns7  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM76   nd7  nd   ns7  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM77   nd7  nd   ns7  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM71   nd7  nd   ns7  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XM72   nd7  nd   ns7  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XM73   nd7  nd   ns7  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XM74   nd7  nd   ns7  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XM75   nd7  nd   ns7  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XM76   nd7  nd   ns7  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XM77   nd7  nd   ns7  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 XMns7  ns7  en   vss  vss sg13_lv_nmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 * zm1 leg, one unit
 XMc1   zm1  vcn  nd1m vss sg13_lv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM11   nd1m nd   ns1  vss sg13_lv_nmos w=1.2u l=4u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM11   nd1m nd   ns1  vss sg13_lv_nmos w=0.42u l=6u as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 XMns1  ns1  en   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * quiescent sources, 7/8 and 1/8 of 2.4 uA
 XMps7  ps7  enb  vdd  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -66,34 +66,37 @@ XMbpp  cgp  vbp  vdd  vdd sg13_lv_pmos w=9.9u l=8u as=3.366p ad=3.366p ps=20.48u
 * ---------------------------------------------------------------
 * z- stage
 * ---------------------------------------------------------------
-* driver copy into a cascoded diode of eight nMOS units; short units
-* keep the mirror pole above 20 MHz
+* driver copy into a cascoded diode of eight nMOS units. The units are
+* narrow and 6 um long to raise their Vgs. This keeps the diode's gate
+* node 60 mV above the cascode source at fast_hot, where 4 um/uA units
+* left XMncd in triode and the copy 1.4% low. The mirror pole is near
+* 12 MHz.
 XMpsm  psm  enb  vdd  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpm   pdm  g    psm  vdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 XMpcm  nd   vcp  pdm  vdd sg13_lv_pmos w=36u l=0.5u ng=5 as=12.24p ad=12.24p ps=72.68u pd=72.68u
 XMncd  nd   vcn  ndd  vss sg13_lv_nmos w=18u l=0.5u ng=5 as=6.12p ad=6.12p ps=36.68u pd=36.68u
-XMd1   ndd  nd   nsd  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XMd2   ndd  nd   nsd  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XMd3   ndd  nd   nsd  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XMd4   ndd  nd   nsd  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XMd5   ndd  nd   nsd  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XMd6   ndd  nd   nsd  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XMd7   ndd  nd   nsd  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XMd8   ndd  nd   nsd  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XMd1   ndd  nd   nsd  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMd2   ndd  nd   nsd  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMd3   ndd  nd   nsd  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMd4   ndd  nd   nsd  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMd5   ndd  nd   nsd  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMd6   ndd  nd   nsd  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMd7   ndd  nd   nsd  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMd8   ndd  nd   nsd  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMnsd  nsd  en   vss  vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * zm7 leg, seven units
 XMc7   zm7  vcn  nd7  vss sg13_lv_nmos w=15.75u l=0.5u ng=4 as=5.355p ad=5.355p ps=32.18u pd=32.18u
-XM71   nd7  nd   ns7  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XM72   nd7  nd   ns7  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XM73   nd7  nd   ns7  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XM74   nd7  nd   ns7  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XM75   nd7  nd   ns7  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XM76   nd7  nd   ns7  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XM77   nd7  nd   ns7  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XM71   nd7  nd   ns7  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XM72   nd7  nd   ns7  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XM73   nd7  nd   ns7  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XM74   nd7  nd   ns7  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XM75   nd7  nd   ns7  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XM76   nd7  nd   ns7  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XM77   nd7  nd   ns7  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMns7  ns7  en   vss  vss sg13_lv_nmos w=3.5u l=0.13u as=1.19p ad=1.19p ps=7.68u pd=7.68u
 * zm1 leg, one unit
 XMc1   zm1  vcn  nd1m vss sg13_lv_nmos w=2.25u l=0.5u as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XM11   nd1m nd   ns1  vss sg13_lv_nmos w=2.25u l=4u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+XM11   nd1m nd   ns1  vss sg13_lv_nmos w=0.8u l=6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMns1  ns1  en   vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * quiescent sources, 7/8 and 1/8 of 4.5 uA
 XMps7  ps7  enb  vdd  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -25,8 +25,8 @@ SIZES = {
         XMnsx XMnsp                    2      0.13  1
         XMbx XMbp                      4.95   1     1
         XMbpx XMbpp                    9.9    8     1
-        XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8  2.25  4  1
-        XM71 XM72 XM73 XM74 XM75 XM76 XM77 XM11  2.25  4  1
+        XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8  0.8   6  1
+        XM71 XM72 XM73 XM74 XM75 XM76 XM77 XM11  0.8   6  1
         XMnsd                          4      0.13  1
         XMc7                           15.75  0.5   4
         XMns7                          3.5    0.13  1
@@ -55,8 +55,8 @@ SIZES = {
         XMnsx XMnsp                    2      0.13  1
         XMbx XMbp                      2.64   1     1
         XMbpx XMbpp                    5.28   8     1
-        XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8  1.2  4  1
-        XM71 XM72 XM73 XM74 XM75 XM76 XM77 XM11  1.2  4  1
+        XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8  0.42  6  1
+        XM71 XM72 XM73 XM74 XM75 XM76 XM77 XM11  0.42  6  1
         XMnsd                          4      0.13  1
         XMc7                           8.4    0.5   2
         XMns7                          3.5    0.13  1
@@ -85,8 +85,8 @@ SIZES = {
         XMnsx XMnsp                    2      0.13  1
         XMbx XMbp                      4.95   1     1
         XMbpx XMbpp                    9.9    8     1
-        XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8  2.25  4  1
-        XM71 XM72 XM73 XM74 XM75 XM76 XM77 XM11  2.25  4  1
+        XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8  0.8   6  1
+        XM71 XM72 XM73 XM74 XM75 XM76 XM77 XM11  0.8   6  1
         XMnsd                          4      0.13  1
         XMc7                           15.75  0.5   4
         XMns7                          3.5    0.13  1
