@@ -145,6 +145,14 @@ Lo_h hx_h xo_h 1g
 Co_h xo_h ac_h 1
 Va_h ac_h 0    dc 0 ac 1
 
+* The opened copies leave the operating-point search more than one
+* answer, and with the 6 um z- mirror units gmin stepping failed at tt.
+* Every copy's filter nodes start at vref.
+.nodeset v(sum_s)=0.55 v(xo_s)=0.55 v(xb_s)=0.55 v(xl_s)=0.55 v(hx_s)=0.55
+.nodeset v(sum_b)=0.55 v(xo_b)=0.55 v(xb_b)=0.55 v(xl_b)=0.55 v(hx_b)=0.55
+.nodeset v(sum_l)=0.55 v(xo_l)=0.55 v(xb_l)=0.55 v(xl_l)=0.55 v(hx_l)=0.55
+.nodeset v(sum_h)=0.55 v(xo_h)=0.55 v(xb_h)=0.55 v(xl_h)=0.55 v(hx_h)=0.55
+
 .control
 save v(sum_s) v(xo_s) v(xb_b) v(xo_b) v(xl_l) v(xo_l) v(hx_h) v(xo_h)
 ac dec 40 10 1g
