@@ -66,10 +66,9 @@ XMbpp  cgp  vbp  vdd  vdd sg13_lv_pmos w=5.28u l=8u as=1.795p ad=1.795p ps=11.24
 * z- stage
 * ---------------------------------------------------------------
 * driver copy into a cascoded diode of eight nMOS units. The units are
-* narrow and 6 um long to raise their Vgs. This keeps the diode's gate
-* node 60 mV above the cascode source at fast_hot, where 4 um/uA units
-* left XMncd in triode and the copy 1.4% low. The mirror pole is near
-* 12 MHz.
+* narrow and 6 um long to raise their Vgs, which gives XMncd about 75 mV
+* of drain-source voltage at fast_hot. With 4 um/uA units it kept 15 mV
+* there and the copy read 1.4% low. The mirror pole is near 12 MHz.
 XMpsm  psm  enb  vdd  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpm   pdm  g    psm  vdd sg13_lv_pmos w=9.6u l=2u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 XMpcm  nd   vcp  pdm  vdd sg13_lv_pmos w=19.2u l=0.5u ng=2 as=6.528p ad=6.528p ps=39.08u pd=39.08u

@@ -66,10 +66,9 @@ XMbpp  cgp  vbp  vdd  vdd sg13_lv_pmos w=9.9u l=8u as=3.366p ad=3.366p ps=20.48u
 * z- stage
 * ---------------------------------------------------------------
 * driver copy into a cascoded diode of eight nMOS units. The units are
-* narrow and 6 um long to raise their Vgs. This keeps the diode's gate
-* node 60 mV above the cascode source at fast_hot, where 4 um/uA units
-* left XMncd in triode and the copy 1.4% low. The mirror pole is near
-* 12 MHz.
+* narrow and 6 um long to raise their Vgs, which gives XMncd about 75 mV
+* of drain-source voltage at fast_hot. With 4 um/uA units it kept 15 mV
+* there and the copy read 1.4% low. The mirror pole is near 12 MHz.
 XMpsm  psm  enb  vdd  vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpm   pdm  g    psm  vdd sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 XMpcm  nd   vcp  pdm  vdd sg13_lv_pmos w=36u l=0.5u ng=5 as=12.24p ad=12.24p ps=72.68u pd=72.68u
