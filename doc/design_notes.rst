@@ -308,3 +308,83 @@ With 327 um resistor units f0 came out at 46.2 kHz at tt, below the
 48.6 kHz centre that the corner window needs. The wire and well loads
 on the schematic lower f0 by about 5%. The units are now 310.5 um long,
 which gives 48.6 kHz (signoff sim bp_ac, tt).
+
+7 Second circuit and drawn cells
+================================
+
+The failures below were met while the review of the first circuit was
+repaired and the conveyors, bias_gen and test_switch were drawn.
+
+7.1 x-stage headroom at slow_cold
+---------------------------------
+
+With R1 on x and vref at 7/15 of 1.08 V, the low-pass conveyor tracked
+y to x 15.7% off at vref - 0.15 V, because its x stage sank at most
+about 2.7 uA at a bias of 0.75 of typical. The conveyor was split into
+three fixed-size variants, and each x stage now carries 1.5 times its
+slow_cold peak (4.5 uA in do_ccii_lh for the 2.17 uA low-pass and
+high-pass peak). `make tracking` now gives at most 1.80% at slow_cold
+and 1.03% to 1.80% at the crossings, with the input tail at 0.12 V or
+more (2026-12-25, schematics).
+
+7.2 Summer bandwidth and the slow_cold notch
+--------------------------------------------
+
+The summer's follower crossed over near 0.37 MHz with the 11 pF of the
+source and pad, and its phase lag in the loop held the slow_cold notch
+at 28.2 dB. A 2.5 pF Miller capacitor with a 52 kOhm nulling resistor
+raised the notch to 33.7 dB but left too little phase margin at
+fast_hot. The summer now has 3.5 pF with a 78 kOhm nulling resistor,
+which gives about 70 degrees at fast_hot. On the extracted conveyors
+the notch at slow_cold is 35.6 dB, and 32.6 dB to 47.0 dB over ten
+mismatch samples (signoff sim br_ac, slow_cold, 2026-12-25).
+
+7.3 vref divider in power-down
+------------------------------
+
+The divider that was raised for slow_cold convergence drew about
+115 nA at fast_hot with en low and left the macro at 176 nA. Its
+elements are now W/L = 25 (half of the first cut's), with the hold
+follower's tail mirror at the same size, and the macro draws 128 nA at
+fast_hot (signoff sim powerdown, fast_hot).
+
+7.4 z- copy at fast_hot
+-----------------------
+
+The drawn conveyors copied z- 1.36% low at fast_hot. The z- diode units
+had only 0.217 V of Vgs there, so the diode cascode on vcn kept 15 mV
+and ran in triode. The units are now narrower and 6 um long (0.8 um in
+lh and s, 0.42 um in b), which raises their Vgs to 0.33 V and gives the
+cascode 77 mV. The z- error at fast_hot is 0.02% in lh and b and 0.11%
+in s. A diode cascode driven from vcn shifted down, and one with its
+gate tied to the units' gates, each failed at another corner. Units of
+a quarter width at l = 4u fixed fast_hot too, but raised the z- phase
+and the z- spread by about 30%.
+
+7.5 Loop bench operating point
+------------------------------
+
+With the new z- units the loop bench found no operating point at tt by
+gmin or source stepping, and ngspice's pseudo-transient fallback ended
+in a false state (sum at 1.17 V with 0.85 V across the break
+inductor). The return ratio then read -35 dB and the post script
+refused it. Nodesets at vref on every copy's filter nodes restore the
+operating point.
+
+7.6 Changeover switch drop
+--------------------------
+
+The 1 um changeover switches of test_switch dropped 102 mV from b7 to
+sum at the 1.75 uA peak at slow_cold, above the 0.1 V that leaves
+headroom for the movement of sum, while the on-resistance row (taken
+between the two peaks) passed. The switches are now 2 um wide, the
+drop is 38.6 mV, and a row (switch_peak_drop) judges it at the peak.
+
+7.7 Layout
+----------
+
+The conveyor layout script first carried a size table of its own,
+which fell out of date when the summer's compensation changed. The
+script now refuses a size that differs from the schematic. The first
+conveyor cells were about 30% larger than needed, because every row had
+the n-well of the widest pMOS; the wells are now sized for each row.
