@@ -12,7 +12,7 @@ loop: phase margin of the y-to-x followers in the filter
 * follower and close the other three outside.
 .subckt loop_network sum xb xl hx xss xsb xsl xsh vref
 + en enb vbn vbp vcn vcp vdd vss
-.param runit_l=310.5u cunit=46.19u
+.param runit_l=312.3u cunit=46.19u
 
 *              y     x    xs   zp    zm7   zm1
 Xsummer        vref  sum  xss  nodeb hx    hx
@@ -84,7 +84,7 @@ Xsource norton sum source_network
 Xiq_bp bp en enb vbp vcp vdd vss iq_source iq=2.5
 Xiq_lp lp en enb vbp vcp vdd vss iq_source iq=4.5
 Xiq_hp hp en enb vbp vcp vdd vss iq_source iq=4.5
-Xiq_br br en enb vbp vcp vdd vss iq_source iq=2.5
+Xiq_br br en enb vbp vcp vdd vss iq_source iq=4
 Xload_bp bp mirror_load
 Xload_lp lp mirror_load
 Xload_hp hp mirror_load
@@ -147,11 +147,16 @@ Va_h ac_h 0    dc 0 ac 1
 
 * The opened copies leave the operating-point search more than one
 * answer, and with the 6 um z- mirror units gmin stepping failed at tt.
-* Every copy's filter nodes start at vref.
-.nodeset v(sum_s)=0.55 v(xo_s)=0.55 v(xb_s)=0.55 v(xl_s)=0.55 v(hx_s)=0.55
-.nodeset v(sum_b)=0.55 v(xo_b)=0.55 v(xb_b)=0.55 v(xl_b)=0.55 v(hx_b)=0.55
-.nodeset v(sum_l)=0.55 v(xo_l)=0.55 v(xb_l)=0.55 v(xl_l)=0.55 v(hx_l)=0.55
-.nodeset v(sum_h)=0.55 v(xo_h)=0.55 v(xb_h)=0.55 v(xl_h)=0.55 v(hx_h)=0.55
+* Every copy's filter nodes start at vref, which follows the supply.
+.param vref_start = {vdd*208/458}
+.nodeset v(sum_s)={vref_start} v(xo_s)={vref_start} v(xb_s)={vref_start} v(xl_s)={vref_start} v(hx_s)={vref_start}
+.nodeset v(xnet_s.nodea)={vref_start} v(xnet_s.nodeb)={vref_start}
+.nodeset v(sum_b)={vref_start} v(xo_b)={vref_start} v(xb_b)={vref_start} v(xl_b)={vref_start} v(hx_b)={vref_start}
+.nodeset v(xnet_b.nodea)={vref_start} v(xnet_b.nodeb)={vref_start}
+.nodeset v(sum_l)={vref_start} v(xo_l)={vref_start} v(xb_l)={vref_start} v(xl_l)={vref_start} v(hx_l)={vref_start}
+.nodeset v(xnet_l.nodea)={vref_start} v(xnet_l.nodeb)={vref_start}
+.nodeset v(sum_h)={vref_start} v(xo_h)={vref_start} v(xb_h)={vref_start} v(xl_h)={vref_start} v(hx_h)={vref_start}
+.nodeset v(xnet_h.nodea)={vref_start} v(xnet_h.nodeb)={vref_start}
 
 .control
 save v(sum_s) v(xo_s) v(xb_b) v(xo_b) v(xl_l) v(xo_l) v(hx_h) v(xo_h)
