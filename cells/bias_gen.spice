@@ -22,7 +22,10 @@ XMN1  ng   ng   vss  vss  sg13_lv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u 
 * Start-up
 * ---------------------------------------------------------------
 * kick is cleared by enb and set once the core mirrors current into it.
-* It does not rearm while en stays high, so a collapsed core needs an en cycle.
+* A supply dip with en high re-arms it, because kick follows the supply
+* down through the drain junction of XMSC, so the injector fires again
+* when the supply returns. A 10 us dip to 0 V or to 0.85 V recovers
+* within about 5 us.
 XMSE  sup  enb  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSI  ng   kick sup  vdd  sg13_lv_pmos w=0.5u l=1u   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSC  kick vbp  vdd  vdd  sg13_lv_pmos w=2u   l=2u   as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -33,13 +33,15 @@ XCdl  vddl  vss cap_cmim w=45u l=45u
 * ---------------------------------------------------------------
 * Clock gate
 * ---------------------------------------------------------------
-* clkg = clk and en. The en_a device sits next to the output in the
-* nmos stack, so a toggling clk pin moves only the inner node while en
-* is low. The output NOR stacks two off pmos in power-down.
-XCg_p1 clkgb clk   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCg_p2 clkgb en_a  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCg_n1 clkgb en_a  cgx   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCg_n2 cgx   clk   vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clkg = clk and en, from a transmission gate with a hold-down nmos and
+* an inverter. A NAND is not used, because its stack node is held only
+* by off devices while clk is low. Here every node is driven in either
+* state of en.
+XCg_n  clkp  en_a  clk   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XCg_p  clkp  enb_a clk   vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XCg_h  clkp  enb_a vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCi_p  clkgb clkp  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XCi_n  clkgb clkp  vss   vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 2 um series pmos give about 1 ns edges into the 20 flop clock pins
 XCd_p1 cgy   enb_a vdd   vdd sg13_lv_pmos w=2u   l=0.2u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCd_p2 clkg  clkgb cgy   vdd sg13_lv_pmos w=2u   l=0.2u  as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------
-* strongarm.spice  clocked comparator with SR output latch
+* strongarm.spice  clocked comparator with output latch
 * ---------------------------------------------------------------
 
 .subckt strongarm clk inp inn out vdd vss
@@ -9,6 +9,9 @@
 * ---------------------------------------------------------------
 * Narrow tail, because its off-state leakage dominates at fast_hot
 XMtail tail clk  vss  vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Tail precharged to vdd in reset, which cuts the pair off. Left alone,
+* tail is held only by the pair in weak inversion until the next edge.
+XMtp   tail clk  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 1 um input devices keep the gate charge on node A and vref to a few fF
 XMin_p dia  inp  tail vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMin_n dib  inn  tail vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,17 +47,17 @@ XMbb_p ib   ob   vdd  vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28
 XMbb_n ib   ob   vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ---------------------------------------------------------------
-* SR latch
+* Output latch
 * ---------------------------------------------------------------
-* ia rises when inp is above inn, which sets out. Minimum nmos because
-* two of them leak in parallel on the low side, long pmos for the
-* series pull-up.
-XMsa_p1 sa   ib   vdd  vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsa_p2 out  outb sa   vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsa_n1 out  ib   vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMsa_n2 out  outb vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMsb_p1 sb   ia   vdd  vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsb_p2 outb out  sb   vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMsb_n1 outb ia   vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMsb_n2 outb out  vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* ia rises when inp is above inn, which sets out. Cross-coupled
+* inverters with an nmos pull-down on each side, not a NOR latch,
+* because a series pmos stack leaves its inner node undriven while
+* both its inputs are high. Each pull-down is about 20 times the pmos
+* it overrides.
+XMla_p out  outb vdd  vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMla_n out  outb vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMlb_p outb out  vdd  vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMlb_n outb out  vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMset  outb ia   vss  vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XMrst  out  ib   vss  vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 .ends strongarm

@@ -107,11 +107,20 @@ def test_start_is_the_slower_case_in_either_order(tmp_path, enable_tau, ramp_tau
     assert values["start_us"] == max(values["enable_us"], values["ramp_us"])
 
 
-def test_dips_are_kept_apart(tmp_path):
-    write_case(tmp_path, *waves(dip_taus=(2e-6, 0.5e-6)))
+@pytest.mark.parametrize("shallow_tau, deep_tau", [(2e-6, 0.5e-6), (0.5e-6, 2e-6)])
+def test_dips_are_kept_apart_in_either_order(tmp_path, shallow_tau, deep_tau):
+    write_case(tmp_path, *waves(dip_taus=(shallow_tau, deep_tau)))
     values = figures(run_script(tmp_path))
-    assert values["dip_0v85_us"] == pytest.approx(2 * SETTLE, abs=0.05)
-    assert values["dip_0v_us"] == pytest.approx(0.5 * SETTLE, abs=0.05)
+    assert values["dip_0v85_us"] == pytest.approx(shallow_tau * 1e6 * SETTLE, abs=0.05)
+    assert values["dip_0v_us"] == pytest.approx(deep_tau * 1e6 * SETTLE, abs=0.05)
+
+
+def test_dip_is_timed_from_the_supply_return(tmp_path):
+    # a recovery timed from the start of the dip would read 10.2 us more
+    write_case(tmp_path, *waves(dip_taus=(1e-6, 1e-6)))
+    values = figures(run_script(tmp_path))
+    assert values["dip_0v_us"] == pytest.approx(SETTLE, abs=0.05)
+    assert values["dip_0v_us"] < (DIP_END - DIP) * 1e6
 
 
 def test_enable_instant_is_the_last_low_sample():

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------
-* test_sequencer_cosim.spice  test sequencer run by Icarus Verilog
+* test_sequencer_cosim.spice  test sequencer run by Verilator
 * ---------------------------------------------------------------
 * Compile first with make logic_cosim (Verilator through vlnggen). signoff replaces
 * $ROOT with the project root in every deck and included file, so the
