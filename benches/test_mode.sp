@@ -62,11 +62,12 @@ alter @vtest[dc] = $&supply
 * The count needs only a few parts in 1e4 of the period, and every
 * clock edge costs steps, so reltol is 1e-3. abstol is below the
 * picoamperes of the vref divider. ngspice lowers trtol to 1 for a
-* circuit with XSPICE devices, and xtrtol puts the usual 7 back. The
-* run stops once done is up.
-set xtrtol=2
-let half_supply = supply/2
-stop when v(done) > $&half_supply
+* circuit with XSPICE devices. It is kept at 1, because with 2 or 7 the
+* run at tt stopped with "timestep too small" on a clock edge. The run
+* stops once done is fully up.
+set xtrtol=1
+let done_high = 0.9*supply
+stop when v(done) > $&done_high
 tran 20n 400u 0 50n
 
 * ---------------------------------------------------------------
