@@ -388,3 +388,51 @@ which fell out of date when the summer's compensation changed. The
 script now refuses a size that differs from the schematic. The first
 conveyor cells were about 30% larger than needed, because every row had
 the n-well of the widest pMOS; the wells are now sized for each row.
+
+7.8 Undriven nodes in the comparator and the logic clock gate
+-------------------------------------------------------------
+
+The comparator's NOR output latch left its pMOS stack node floating
+while both inputs were high (1.21 V at a fast_hot stop), and its tail sat
+at 0.48 V in reset, held only by the input pair in weak inversion. The
+logic clock gate was a NAND whose stack node was held only by weak or
+off devices while clk was low. The latch is now a pair of cross-coupled
+inverters with an nMOS pull-down on each side, the tail is precharged to
+vdd in reset, and the clock gate is a transmission gate with a hold-down
+and an inverter, so every node is driven in both states. With these the
+supply bench runs at fast_hot (119.5 uA), where it had stopped on the
+first falling clk edge, and test_mode reaches done at tt.
+
+7.9 test_mode stops
+-------------------
+
+test_mode still stops with "timestep too small" 1.5 ns to 2 ns into a
+falling clk edge once the comparator is clocked: at 169.0 us at
+fast_hot and 235.5 us at slow_cold. The saved state at the stop equals
+the state one clock period earlier apart from the slow drift of the
+filter nodes, so no floating node was found. A longer co-simulation
+delay (1 ns) and slower bridge inputs (1 ns) left the stop at 169.0 us.
+xtrtol at 7 stopped the run at 6 us, and only 1 lets tt through. The
+cause is not found, and test_frequency stays open at those corners.
+The run first stopped when done crossed half the supply, which left
+done at 0.61 V, below the count script's logic level. It now stops at
+0.9 of the supply.
+
+7.10 Planted faults on a drawn cell
+-----------------------------------
+
+Once bias_gen was simulated from its extraction, the start-up fault
+that patched only its schematic no longer changed the macro's netlist,
+and the whole run reported it as not caught. A layout-only patch is
+refused by the extraction, because LVS no longer matches. The fault now
+patches the schematic and the layout alike, as a slip carried from one
+to the other would be, and the power-down current rises to 19.8 uA.
+
+7.11 Loop bench operating point at the crossings
+------------------------------------------------
+
+The nodesets of the loop bench were fixed at 0.55 V, the vref of 1.2 V.
+At slow_cold_1v32 and slow_cold_bcs the operating point again fell to
+the transient fallback and a false state. The nodesets now follow the
+supply's vref and include every copy's capacitor nodes, and the
+operating point converges directly at every corner and crossing.
