@@ -150,13 +150,9 @@ Va_h ac_h 0    dc 0 ac 1
 * Every copy's filter nodes start at vref, which follows the supply.
 .param vref_start = {vdd*208/458}
 .nodeset v(sum_s)={vref_start} v(xo_s)={vref_start} v(xb_s)={vref_start} v(xl_s)={vref_start} v(hx_s)={vref_start}
-.nodeset v(xnet_s.nodea)={vref_start} v(xnet_s.nodeb)={vref_start}
 .nodeset v(sum_b)={vref_start} v(xo_b)={vref_start} v(xb_b)={vref_start} v(xl_b)={vref_start} v(hx_b)={vref_start}
-.nodeset v(xnet_b.nodea)={vref_start} v(xnet_b.nodeb)={vref_start}
 .nodeset v(sum_l)={vref_start} v(xo_l)={vref_start} v(xb_l)={vref_start} v(xl_l)={vref_start} v(hx_l)={vref_start}
-.nodeset v(xnet_l.nodea)={vref_start} v(xnet_l.nodeb)={vref_start}
 .nodeset v(sum_h)={vref_start} v(xo_h)={vref_start} v(xb_h)={vref_start} v(xl_h)={vref_start} v(hx_h)={vref_start}
-.nodeset v(xnet_h.nodea)={vref_start} v(xnet_h.nodeb)={vref_start}
 
 .control
 save v(sum_s) v(xo_s) v(xb_b) v(xo_b) v(xl_l) v(xo_l) v(hx_h) v(xo_h)

@@ -434,5 +434,6 @@ to the other would be, and the power-down current rises to 19.8 uA.
 The nodesets of the loop bench were fixed at 0.55 V, the vref of 1.2 V.
 At slow_cold_1v32 and slow_cold_bcs the operating point again fell to
 the transient fallback and a false state. The nodesets now follow the
-supply's vref and include every copy's capacitor nodes, and the
-operating point converges directly at every corner and crossing.
+supply's vref, and the operating point converges directly at every
+corner and crossing. Nodesets on the capacitor nodes as well failed
+again at slow_cold.
