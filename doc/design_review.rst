@@ -8,9 +8,9 @@ drystone-biquad design review
 The plan was reviewed against the specification before design work.
 Each finding below is a failing case of the first plan, with its
 severity, the fix now in the design and the test or run that covers it.
-The result column gives the state of the schematic circuit; the runs are
-named in the README's results table, and figures at all three corners
-come from the whole sign-off run recorded there.
+The result column gives the state of this release, with the conveyors,
+bias_gen and test_switch extracted. Figures at the three corners come
+from the whole sign-off run named in the README's results table (run B).
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +29,8 @@ come from the whole sign-off run recorded there.
      - cascoded z stages, one residual budget for losses and phase,
        equal stage counts on the copy paths
      - br_ac at every corner (prints gA and gB), notch_mismatch
-     - 46.6 dB at tt, 34.3 dB at fast_hot, 28.2 dB at slow_cold (missed,
-       listed); notch_mismatch 37.2 dB to 48.5 dB. gA and gB are 3.6 nS
-       to 8.3 nS and 5.7 nS to 16.3 nS, so the floor at slow_cold comes
-       from phase lag (band-pass gain +0.42 dB at f0), not from node
-       loss. The conveyor's z+ conductance and alpha phase miss their
+     - 36.2 dB at tt, 36.7 dB at slow_cold and 28.9 dB at fast_hot (missed, listed); notch_mismatch 34.1 dB to 47.5 dB. gA and gB are 5.0 nS to 11.0 nS and 7.0 nS to
+       21.6 nS. The conveyor's z+ conductance and alpha phase miss their
        own budgets and stay open.
    * - 2
      - With en low sum floats, and its step at enable discharges the
@@ -53,8 +50,10 @@ come from the whole sign-off run recorded there.
        outputs, powerdown bench on the logic's cell transistors
      - powerdown at fast_hot with clk and a tone running; planted fault
        bias_startup_left_on
-     - met, 176 nA. The planted fault gives 19.8 uA and fails the row.
-       A second fault that ungates clk is not built yet and is listed.
+     - met, 127.6 nA. The planted fault bias_startup_left_on gives
+       19.8 uA and fails the row. The fault clk_ungated is built, but its
+       powerdown run stops with "timestep too small" and gives no
+       figure, so it is listed as not caught.
    * - 4
      - The test oscillation started by the enable transient swings node A
        far beyond its range and the count reads 15% low at fast_hot.
@@ -64,9 +63,9 @@ come from the whole sign-off run recorded there.
        the growth
      - test_mode at every corner and three mismatch samples, printing
        the node A peak during the count
-     - 0.38% at slow_cold (count 198, node A peak 79 mV during the
-       count). At tt, fast_hot and the samples ngspice stops on a clock
-       edge with "timestep too small"; not measured, listed.
+     - test_mode at tt: count 165, 0.26% from the band-pass f0, node A
+       peak 58 mV during the count. At slow_cold, fast_hot and the
+       three samples the run does not reach done (case 9); listed.
    * - 5
      - At slow_cold and 1.08 V the node A swing runs the nMOS input pair
        into triode, and the bias leaves 0.4 uA above the signal peak.
@@ -74,17 +73,18 @@ come from the whole sign-off run recorded there.
      - R1 = 51 kOhm with C1 = 32 pF, stages biased for slow_cold
      - make tracking (y-to-x over vref plus or minus 0.15 V, slow_cold,
        1.08 V); filter_tran at slow_cold with tones at f0 and 0.935 f0
-     - tracking error 0.11% (ix 3.6 uA) and 0.13% (ix 2 uA), least tail
-       voltage 0.16 V. filter_tran at slow_cold: node A peak 115 mV at f0
-       and 118 mV at 0.935 f0, gain at f0 +0.44 dB.
+     - The first tracking run had no current on x and read 0.13%; with
+       R1 on x the error was 15.7% (case 11). Now at most 1.81% at
+       slow_cold with a least tail voltage of 0.114 V (make tracking).
+       filter_tran at slow_cold: gain at f0 +0.18 dB, harmonics 40.7 dB below the fundamental.
    * - 6
      - The passive spread at the crossings (wcs at 70 C, bcs at 0 C)
        exceeds the f0 window, so no centring meets both.
      - blocks f0 at the crossings
-     - none without trim; f0 centred at 48.6 kHz
+     - none without trim; f0 centred on the extracted core
      - bp_ac at the two crossings, outside CI (make crossings)
-     - held: 39.97 kHz with wcs passives at fast, 70 C and 1.32 V,
-       59.94 kHz with bcs passives at slow, 0 C and 1.08 V; listed
+     - held: 39.94 kHz at fast_hot_wcs and 60.05 kHz at slow_cold_bcs
+       on the extracted core (make crossings); listed
    * - 7
      - The kit's corners omit the rppd line-width spread, which moves f0
        by 1.5% at 2 um width.
@@ -92,7 +92,8 @@ come from the whole sign-off run recorded there.
      - R1 and R2 units 10 um wide
      - bp_ac at slow_cold 30 nm narrower and at fast_hot 30 nm wider,
        outside CI
-     - not run yet, listed
+     - met: 40.20 kHz at slow_cold 30 nm narrower, 59.68 kHz at
+       fast_hot 30 nm wider (make width)
    * - 8
      - The bench ceilings add to about 68 CPU minutes and the test
        sequence doubles the longest run.
@@ -100,8 +101,7 @@ come from the whole sign-off run recorded there.
      - comparator clock gated until the count, harmonics taken from
        filter_tran, CPU per bench recorded
      - whole sign-off run timed in the README
-     - 78 CPU minutes with four test_mode runs stopped early; about 190
-       if all complete, above the 150 allowed, listed
+     - about 132 CPU minutes, with four test_mode runs stopped by the time-out and two stopping early; listed
 
 2 Second review
 ===============
@@ -147,3 +147,99 @@ shortest simulation that shows it.
        follower of vref on its own line; vref moves 0.15 mV while sum
        swings 354 mV, and the outputs settle in 72 us at tt, 98 us at
        slow_cold and 54 us at fast_hot.
+
+3 Review of the first circuit
+=============================
+
+The first transistor circuit was reviewed as a whole and seven cases
+(9 to 15) were found. Each is given below with the test or run that
+covers it and its result on the circuit of this release. Whole-run
+figures come from `signoff run signoff/biquad.toml` named in the
+README's results table, with the conveyors, bias_gen and test_switch
+simulated from their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 22 50
+
+   * - Case
+     - Failing case
+     - Test or run
+     - Result now
+   * - 9
+     - test_mode stopped on a clk edge at tt, fast_hot and the three
+       samples, because the inner node of the kit's clock-gate cell was
+       held only by off devices.
+     - test_mode at every corner and sample, run to done
+     - The kit's clock-gate cell is replaced by the project's own
+       cmp_clock_gate, in which every node is driven in both states of
+       its enable (which the sequencer changes on the falling clk edge);
+       the comparator latch and tail and the logic clock gate were
+       mended the same way. The operating point is free of NaN (set
+       ngdebug, fast_hot). test_mode runs to done at tt (count 165,
+       0.26%), but still stops with "timestep too small" 1.5 ns to 2 ns
+       into a falling clk edge at slow_cold (174.5 us) and fast_hot
+       (173.0 us), and the three samples give no count. The cause is not
+       found; test_frequency and test_frequency_mismatch stay listed.
+   * - 10
+     - One test_mode run took about 25 CPU minutes.
+     - CPU of each run, whole run under 120 CPU minutes
+     - Settle and ring shortened by design (SETTLE 60, RING 100 clock
+       cycles, growth set by the negative-damping leg), the comparator
+       clocked only during the count, xtrtol 1. A run at tt takes 10 to
+       14 minutes to done, against 25 before. The whole run took about
+       132 CPU minutes with four test_mode runs stopped by the time-out;
+       listed. The CPU of each bench is in the README.
+   * - 11
+     - L's x stage sank at most 2.7 uA at slow_cold, and y-to-x
+       tracking with R1 on x was 15.7% off at vref - 0.15 V.
+     - make tracking with R1 and R2 on x, vref plus or minus 0.15 V,
+       at slow_cold and the four crossings (drawn conveyors extracted);
+       filter_tran at every corner
+     - Each x stage carries 1.5 times its slow_cold peak. Tracking
+       error at most 1.81% at slow_cold (B 1.09%), 1.04% to 1.82% at
+       the crossings, least tail voltage 0.108 V (slow_cold_bcs). THD
+       40.7 dB below the fundamental at slow_cold, 50.2 dB at worst of
+       the other corners.
+   * - 12
+     - br carried 1.29 uA at slow_cold against a 1 uA peak.
+     - filter_tran prints the least current of each pin
+     - Least currents at slow_cold with a 1 uA tone: bp 0.78 uA, lp
+       1.65 uA, hp 1.85 uA, br 2.66 uA (br now has 4 uA at tt).
+   * - 13
+     - The hold level and the enabled sum differed by 7.8 mV at
+       slow_cold, a 0.6% to 0.9% residual at br after enable.
+     - project row enable_settle_mismatch_slow_cold (four samples),
+       printing the residual at br
+     - Met with more quiescent current at br: settling 50.8 us to
+       55.8 us, residual at br -0.39% to -0.48% (signoff sim enable,
+       slow_cold). The hold level still comes from its own follower,
+       14.6 mV above the enabled sum at slow_cold. A replica of the
+       summer's input stage was not built and stays listed.
+   * - 14
+     - The circuit's f0 was 5.1% under the ideal, and extraction moves
+       the loads in a window of plus or minus 0.8%.
+     - bp_ac at every corner on the extracted core, beside the
+       schematic
+     - Resistor unit 312.3 um. f0 extracted 48.61, 40.31 and
+       59.50 kHz at tt, slow_cold and fast_hot, against 48.65, 40.34
+       and 59.57 kHz on the schematic, so 0.78% and 0.83% inside the
+       limits.
+   * - 15
+     - The summer's follower crossed over near 0.37 MHz into 11 pF;
+       the low-pass output was 27 dB short of its ideal rejection at
+       500 kHz and the slow_cold notch over mismatch was 24.9 dB to
+       32.4 dB.
+     - ccii_char at every corner; project row notch_mismatch_slow_cold
+       (ten samples, at least 30 dB); rejection at 500 kHz from bp_ac
+     - The summer's follower now crosses over at 0.92 MHz at tt (loop,
+       signoff sim at tt), and its x impedance at 500 kHz is 7.1 kOhm at
+       tt and 5.1 kOhm at fast_hot (ccii_char, which prints alpha,
+       beta, x impedance and z conductances of every conveyor under
+       stable names). bp_ac rejects the low-pass output at 500 kHz by
+       18.1 dB at tt, 15.8 dB at slow_cold and 20.2 dB at fast_hot, still
+       about 22 dB short of the ideal. On the extracted core the notch is
+       36.2 dB at tt and 36.7 dB at slow_cold, but 28.9 dB at fast_hot,
+       and notch_mismatch_slow_cold gives 29.7 dB to 41.7 dB with one
+       sample of ten under 30 dB. Both misses are listed with their
+       attempts.
