@@ -186,7 +186,7 @@ simulated from their extraction.
      - CPU of each run, whole run under 120 CPU minutes
      - Settle and ring shortened by design (SETTLE 60, RING 100 clock
        cycles, growth set by the negative-damping leg), the comparator
-       clocked only during the count, xtrtol 1. A run at tt takes 10 to
+       clocked only while the oscillation is sampled, xtrtol 1. A run at tt takes 10 to
        14 minutes to done, against 25 before. The whole run took about
        132 CPU minutes with four test_mode runs stopped by the time-out;
        listed. The CPU of each bench is in the README.

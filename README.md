@@ -102,7 +102,7 @@ gives.
 | bias_startup (us) | at most 30 | 3.39 | 4.20 | 3.07 | met |
 | q_mismatch, 10 samples | 1.7 to 2.3 | 2.016 to 2.051 | | | met |
 | notch_mismatch (dB), 10 samples | at least 30 | 34.1 to 47.5 | | | met |
-| test_frequency_mismatch, 3 samples | at most 5% | no done | | | not measured, listed |
+| test_frequency_mismatch, 3 samples | at most 5% | no count (time-out) | | | not measured, listed |
 | counter_bench, counter_reset, counter_route, counter_setup_slack, counter_hold_slack | | | | | counter bench and flow not built, listed |
 | enable_after_tone (us), project row | at most 150 | 67.0 | 88.0 | 50.9 | met |
 | enable_settle_mismatch_slow_cold (us), project row, 4 samples | at most 150 | | 50.8 to 55.8 | | met, residual at br -0.39% to -0.48% |
