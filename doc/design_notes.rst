@@ -427,6 +427,9 @@ and the whole run reported it as not caught. A layout-only patch is
 refused by the extraction, because LVS no longer matches. The fault now
 patches the schematic and the layout alike, as a slip carried from one
 to the other would be, and the power-down current rises to 19.8 uA.
+The first CI run on a clean clone still missed it, because the fault's
+copy kept the GDS built before the patch. The fault entry now rebuilds
+the copy's layout (make layout).
 
 7.11 Loop bench operating point at the crossings
 ------------------------------------------------

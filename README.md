@@ -273,8 +273,11 @@ $PDK_ROOT:
 
 signoff prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
-in signoff/pending, which CI prints. The macro's configuration ends in
-SIGNOFF OPEN in this release.
+in signoff/pending, which CI prints. In the CI run on a clean clone at
+commit b1e1818 the macro's configuration ended in SIGNOFF OPEN (1540 s of
+wall time), do_ccii in SIGNOFF OPEN, and bias_gen and test_switch in
+SIGNOFF PASS. The planted fault bias_startup_left_on was caught there,
+and clk_ungated was not (listed).
 
 ## 8 CPU time
 
