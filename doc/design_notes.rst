@@ -323,9 +323,9 @@ y to x 15.7% off at vref - 0.15 V, because its x stage sank at most
 about 2.7 uA at a bias of 0.75 of typical. The conveyor was split into
 three fixed-size variants, and each x stage now carries 1.5 times its
 slow_cold peak (4.5 uA in do_ccii_lh for the 2.17 uA low-pass and
-high-pass peak). `make tracking` now gives at most 1.80% at slow_cold
-and 1.03% to 1.80% at the crossings, with the input tail at 0.12 V or
-more (2026-12-25, schematics).
+high-pass peak). `make tracking` now gives at most 1.81% at slow_cold
+and 1.04% to 1.82% at the crossings, with the input tail at 0.108 V or
+more (commit c1f11e4, conveyors extracted).
 
 7.2 Summer bandwidth and the slow_cold notch
 --------------------------------------------
@@ -335,9 +335,10 @@ source and pad, and its phase lag in the loop held the slow_cold notch
 at 28.2 dB. A 2.5 pF Miller capacitor with a 52 kOhm nulling resistor
 raised the notch to 33.7 dB but left too little phase margin at
 fast_hot. The summer now has 3.5 pF with a 78 kOhm nulling resistor,
-which gives about 70 degrees at fast_hot. On the extracted conveyors
-the notch at slow_cold is 35.6 dB, and 32.6 dB to 47.0 dB over ten
-mismatch samples (signoff sim br_ac, slow_cold, 2026-12-25).
+which gives about 70 degrees at fast_hot. With the conveyors extracted
+the notch at slow_cold is 36.7 dB, and 29.7 dB to 41.7 dB over ten
+mismatch samples (run B of the README, commit 60182bc, slow_cold). At
+fast_hot it is 28.9 dB in the same run, which stays open.
 
 7.3 vref divider in power-down
 ------------------------------
@@ -345,8 +346,8 @@ mismatch samples (signoff sim br_ac, slow_cold, 2026-12-25).
 The divider that was raised for slow_cold convergence drew about
 115 nA at fast_hot with en low and left the macro at 176 nA. Its
 elements are now W/L = 25 (half of the first cut's), with the hold
-follower's tail mirror at the same size, and the macro draws 128 nA at
-fast_hot (signoff sim powerdown, fast_hot).
+follower's tail mirror at the same size, and the macro draws 127.6 nA at
+fast_hot (run B, commit 60182bc, fast_hot, extracted drawn cells).
 
 7.4 z- copy at fast_hot
 -----------------------
@@ -355,8 +356,10 @@ The drawn conveyors copied z- 1.36% low at fast_hot. The z- diode units
 had only 0.217 V of Vgs there, so the diode cascode on vcn kept 15 mV
 and ran in triode. The units are now narrower and 6 um long (0.8 um in
 lh and s, 0.42 um in b), which raises their Vgs to 0.33 V and gives the
-cascode 77 mV. The z- error at fast_hot is 0.02% in lh and b and 0.11%
-in s. A diode cascode driven from vcn shifted down, and one with its
+cascode 77 mV (schematic, fast_hot). The z- error at fast_hot is
+0.02% in lh and b and 0.11% in s (ccii_alpha on the extracted cells at
+commit ae3aa3b), and ccii_alpha is 0.13% at fast_hot in the whole
+do_ccii run at commit 60182bc. A diode cascode driven from vcn shifted down, and one with its
 gate tied to the units' gates, each failed at another corner. Units of
 a quarter width at l = 4u fixed fast_hot too, but raised the z- phase
 and the z- spread by about 30%.
@@ -378,7 +381,8 @@ The 1 um changeover switches of test_switch dropped 102 mV from b7 to
 sum at the 1.75 uA peak at slow_cold, above the 0.1 V that leaves
 headroom for the movement of sum, while the on-resistance row (taken
 between the two peaks) passed. The switches are now 2 um wide, the
-drop is 38.6 mV, and a row (switch_peak_drop) judges it at the peak.
+drop is 38.6 mV at slow_cold (test_switch run at commit 60182bc,
+extracted), and a row (switch_peak_drop) judges it at the peak.
 
 7.7 Layout
 ----------
@@ -400,18 +404,22 @@ off devices while clk was low. The latch is now a pair of cross-coupled
 inverters with an nMOS pull-down on each side, the tail is precharged to
 vdd in reset, and the clock gate is a transmission gate with a hold-down
 and an inverter, so every node is driven in both states. With these the
-supply bench runs at fast_hot (119.5 uA), where it had stopped on the
-first falling clk edge, and test_mode reaches done at tt.
+supply bench runs at fast_hot_1v08, fast_hot_wcs and slow_cold_bcs
+(make crossings at commit faac083, 111.5, 95.5 and 80.4 uA), where it
+had stopped on the first falling clk edge, and test_mode reaches done at
+tt. It still stops at 11.0 us at slow_cold_1v32.
 
 7.9 test_mode stops
 -------------------
 
 test_mode still stops with "timestep too small" 1.5 ns to 2 ns into a
-falling clk edge once the comparator is clocked: at 169.0 us at
-fast_hot and 235.5 us at slow_cold. The saved state at the stop equals
+falling clk edge once the comparator is clocked: at 173.0 us at
+fast_hot and 174.5 us at slow_cold (run B, commit 60182bc). The saved state at the stop equals
 the state one clock period earlier apart from the slow drift of the
 filter nodes, so no floating node was found. A longer co-simulation
-delay (1 ns) and slower bridge inputs (1 ns) left the stop at 169.0 us.
+delay (1 ns) and slower bridge inputs (1 ns) only moved the stop at
+fast_hot from 173.0 us to 169.0 us (signoff sim test_mode at commit
+faac083 with each change in a scratch copy).
 xtrtol at 7 stopped the run at 6 us, and only 1 lets tt through. The
 cause is not found, and test_frequency stays open at those corners.
 The run first stopped when done crossed half the supply, which left

@@ -72,7 +72,8 @@ The macro's ports are given below.
 After supply-up with en low, the macro needs about 0.4 s before the first
 enable, while the precharge charges the 100 nF input coupling capacitor
 through the electrode's 1 MOhm (364 ms at tt, 355 ms at slow_cold and
-380 ms at fast_hot; vref_keeper alone, `make powerup` on 2026-12-24).
+380 ms at fast_hot; schematic of vref_keeper alone, `make powerup` on
+2026-12-24, before this release's changes, and not repeated).
 
 ## 3 Results
 
@@ -89,7 +90,7 @@ gives.
 | f0 (kHz) | 40 to 60 | 48.61 | 40.31 | 59.50 | met on the extracted core |
 | q | 1.7 to 2.3 | 2.031 | 2.098 | 1.990 | met on the extracted core |
 | notch (dB) | at least 30 | 36.2 | 36.7 | 28.9 | missed at fast_hot, listed |
-| test_frequency (%) | at most 5 | 0.26 (count 165) | stops at 174.5 us | stops at 173.0 us | met at tt, not measured elsewhere, listed |
+| test_frequency (%) | at most 5 | 0.26 (count 165; `signoff sim` at commit e3bc797, as run B's tt run timed out) | stops at 174.5 us | stops at 173.0 us | met at tt, not measured elsewhere, listed |
 | enable_settle (us) | at most 150 | 32.1 | 51.3 | 18.3 | met |
 | supply_current (uA) | at most 90 | 87.3 | | | met |
 | powerdown_current (nA) | at most 200 | | | 127.6 | met |
@@ -138,7 +139,8 @@ commit c1f11e4, whose circuits are those of run B).
 ### 3.2 Block rows
 
 Each drawn cell has a configuration of its own with one row on the block
-alone, run whole on 2026-12-25 at commit 60182bc.
+alone, run whole on 2026-12-25 at commit 60182bc. Every figure in this
+table comes from the cell's extraction.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot | Verdict |
 |---|---|---|---|---|---|---|
@@ -227,7 +229,8 @@ passive spread there exceeds the window, and no centring meets both
 without trim. The notch at fast_hot_wcs misses 30 dB, and the supply
 bench stops on a clock edge at slow_cold_1v32. These are listed.
 
-`make width` runs bp_ac with the rppd units 30 nm narrower at slow_cold
+All figures of this section come from the extracted drawn cells with the
+other blocks as schematics. `make width` runs bp_ac with the rppd units 30 nm narrower at slow_cold
 and 30 nm wider at fast_hot: f0 is 40.20 kHz and 59.68 kHz (q 2.096 and
 1.991), both inside the window (commit e970c13).
 
