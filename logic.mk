@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------
-# logic.mk  test sequencer netlists under build/logic
+# logic.mk  test sequencer netlists and bench under build/logic
 # ---------------------------------------------------------------
 LOGIC_DIR     := build/logic
 LOGIC_RTL     := rtl/test_sequencer.sv
@@ -9,7 +9,7 @@ LOGIC_PORTS   := clk rst_n test cmp loop_close cmp_clk_en \
                  done vddl vss
 LOGIC_ROOT    := $(abspath .)
 
-.PHONY: logic logic_synth logic_cosim
+.PHONY: logic logic_synth logic_cosim counter
 
 logic: $(LOGIC_DIR)/test_sequencer.spice $(LOGIC_DIR)/test_sequencer.so $(LOGIC_DIR)/test_sequencer_cosim.spice
 
@@ -26,6 +26,12 @@ $(LOGIC_DIR)/test_sequencer_synth.json: $(LOGIC_RTL) scripts/synth_logic.tcl
 
 $(LOGIC_DIR)/test_sequencer.spice: $(LOGIC_DIR)/test_sequencer_synth.json scripts/logic_spice.py
 	python3 scripts/logic_spice.py $< $(LOGIC_CELLS) $@ --ports "$(LOGIC_PORTS)"
+
+# ---------------------------------------------------------------
+# Self-checking bench and reset test in Icarus
+# ---------------------------------------------------------------
+counter:
+	scripts/counter_sim.sh $(LOGIC_DIR)/counter
 
 # ---------------------------------------------------------------
 # Co-simulation form

@@ -22,9 +22,15 @@ module test_sequencer (
     localparam SKIP_EDGES    = 2;
     localparam COUNT_EDGES   = 8;
 
+    // A rise counts only after the comparator has been low for 5 clk
+    // cycles. That is a quarter of the 20.6-cycle nominal period and
+    // below the 8.3-cycle half period at 60 kHz, so a wrong decision
+    // at either crossing adds no edge.
+    localparam QUIET_CYCLES  = 5;
+
     reg       cmp_meta;
     reg       cmp_sync;
-    reg       cmp_last;
+    reg [2:0] quiet;
     reg       closed;
     reg       sampling;
     reg       finished;
@@ -33,21 +39,23 @@ module test_sequencer (
     reg [3:0] edges;
     reg [9:0] cycles;
     wire      rise;
-    wire      counting;
+    wire      restart;
 
-    assign rise     = cmp_sync & ~cmp_last;
-    assign counting = edges >= SKIP_EDGES;
+    assign rise    = cmp_sync & (quiet == QUIET_CYCLES);
+    assign restart = rise & (edges == SKIP_EDGES - 1);
 
     // ---------------------------------------------------------------
     // Sequence and period count
     // ---------------------------------------------------------------
-    // The timer and the period count share one register, since the
-    // timer is idle once the comparator clock runs.
+    // The timer and the period count share one register. It runs from
+    // the start of the comparator clock, restarts at the last skipped
+    // edge and ends the test on reaching 1023. A dead oscillator then
+    // reads 1023 after 1023 cycles, and a stalled one within 2046.
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cmp_meta <= 1'b0;
             cmp_sync <= 1'b0;
-            cmp_last <= 1'b0;
+            quiet    <= 0;
             closed   <= 1'b0;
             sampling <= 1'b0;
             finished <= 1'b0;
@@ -57,7 +65,7 @@ module test_sequencer (
         end else if (!test) begin
             cmp_meta <= 1'b0;
             cmp_sync <= 1'b0;
-            cmp_last <= 1'b0;
+            quiet    <= 0;
             closed   <= 1'b0;
             sampling <= 1'b0;
             finished <= 1'b0;
@@ -67,8 +75,12 @@ module test_sequencer (
         end else begin
             cmp_meta <= cmp;
             cmp_sync <= cmp_meta;
-            cmp_last <= cmp_sync;
             reported <= finished;
+
+            if (cmp_sync)
+                quiet <= 0;
+            else if (quiet != QUIET_CYCLES)
+                quiet <= quiet + 3'd1;
 
             if (!closed) begin
                 if (cycles == SETTLE_CYCLES - 1) begin
@@ -88,15 +100,16 @@ module test_sequencer (
                 if (rise)
                     edges <= edges + 4'd1;
 
-                if (rise && edges == SKIP_EDGES - 1)
+                if (restart) begin
                     cycles <= 0;
-                else if (counting && cycles != 10'h3ff)
-                    cycles <= cycles + 10'd1;
-
-                // A stalled oscillator ends the count at saturation.
-                if (rise && edges == SKIP_EDGES + COUNT_EDGES - 1)
+                end else if (cycles == 10'h3fe) begin
+                    cycles   <= 10'h3ff;
                     finished <= 1'b1;
-                else if (counting && cycles == 10'h3fe)
+                end else begin
+                    cycles <= cycles + 10'd1;
+                end
+
+                if (rise && edges == SKIP_EDGES + COUNT_EDGES - 1)
                     finished <= 1'b1;
             end
         end
