@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout extract own-rules filter test signoff tracking powerup crossings $(CROSSING_RUNS) width pictures clean
+.PHONY: all build layout extract own-rules filter test signoff counter-flow tracking powerup crossings $(CROSSING_RUNS) width pictures clean
 
 all: build
 
@@ -51,6 +51,14 @@ test: build own-rules
 
 signoff: build
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------
+# Test sequencer through the stock OpenROAD flow
+# ---------------------------------------------------------------
+# The same script is the bench counter_flow. Here it works in
+# build/flow, and under signoff in the bench's own run folder.
+counter-flow:
+	bash flow/run_flow.sh
 
 # ---------------------------------------------------------------
 # Runs kept outside CI
