@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout extract own-rules filter test signoff counter-flow tracking powerup crossings $(CROSSING_RUNS) width pictures clean
+.PHONY: all build layout extract own-rules filter test signoff counter-flow tracking responses powerup crossings $(CROSSING_RUNS) width pictures clean
 
 all: build
 
@@ -75,6 +75,12 @@ EXTRA_CORNERS := slow_cold_1v32 fast_hot_1v08 fast_hot_wcs slow_cold_bcs
 tracking: build extract
 	for corner in slow_cold $(EXTRA_CORNERS); do \
 	  scripts/run_extra.sh benches/extra/ccii_tracking.sp $$corner build/extra/tracking_$$corner || exit 1; \
+	done
+
+# four output responses for the datasheet, at the three corners
+responses: build extract
+	for corner in tt slow_cold fast_hot; do \
+	  scripts/run_extra.sh benches/extra/responses.sp $$corner build/extra/responses_$$corner || exit 1; \
 	done
 
 # precharge of sum after an all-zero power-up, at the three corners

@@ -69,6 +69,7 @@ set xtrtol=1
 let done_high = 0.9*supply
 stop when v(done) > $&done_high
 tran 20n 400u 0 50n
+wrdata test_wave.dat v(xdut.nodea) v(xdut.vref) v(done)
 
 * ---------------------------------------------------------------
 * Count word for the post script

@@ -420,8 +420,38 @@ filter nodes, so no floating node was found. A longer co-simulation
 delay (1 ns) and slower bridge inputs (1 ns) only moved the stop at
 fast_hot from 173.0 us to 169.0 us (signoff sim test_mode at commit
 faac083 with each change in a scratch copy).
-xtrtol at 7 stopped the run at 6 us, and only 1 lets tt through. The
-cause is not found, and test_frequency stays open at those corners.
+xtrtol at 7 stopped the run at 6 us, and only 1 lets tt through.
+
+A reduced deck holds the stop in about a minute instead of ten: the
+logic_supply, cmp_clock_gate and strongarm cells of the fast_hot run, node
+A as an 80 mV sine about vref, and the sequencer co-simulated as in
+test_mode. It stops at 169 us or 170 us, 1.5 ns to 2 ns into a falling
+clk edge, as the whole macro does. With the comparator clock enabled from
+reset it stops at 6.0 us. With the co-simulated sequencer left out and its
+pins tied through 2 kOhm, the transient still stops on a clk edge at
+10.5 us with trtol at 7 (the value ngspice uses without XSPICE devices),
+so the co-simulation is not the cause. A 1 GOhm leak from every node of
+the three cells to vss, and rshunt, left the stop where it was, so no
+floating node is involved.
+
+Floating-point traps and a record of each Newton iterate at the failing
+step (10.5039 us, a 1.5 ns step across the clk edge) show the order. The
+clock path's first inverter in logic_supply is at its switching point at
+the start of the step. In one iteration its output (clkgb) goes to
+-1.5 V, then the comparator clock, the comparator's tail and its inner
+nodes leave the rails, and an inner node of a PSP device reaches 1e15 V.
+Only then does the PSP model return NaN. The NaN stays in the solution
+vector, so every retry with a smaller step starts from it and fails,
+which gives the "timestep too small" with the step at the minimum
+divided by 8. The PSP devices through OSDI have no voltage limiting, so
+an iterate that crosses a high-gain logic chain in one step is not held
+back. The stop needs the comparator to have switched at least once.
+Changes to the comparator (no tail precharge, an inverter pair after the
+output latch, a stronger latch), trapezoidal integration, first-order
+Gear, reltol at 1e-4 and KLU each moved the stop to another clock edge or
+another corner, and none ran to done at all three corners of the
+reduced deck. test_frequency stays open at slow_cold and fast_hot (runs
+of 2026-12-25 in a scratch folder, not kept).
 The run first stopped when done crossed half the supply, which left
 done at 0.61 V, below the count script's logic level. It now stops at
 0.9 of the supply.
