@@ -168,7 +168,7 @@ def denominator(model):
 def f0_q(model):
     """Centre frequency in Hz and quality factor of the pole pair."""
     a2, a1, a0 = denominator(model)
-    return math.sqrt(a0 / a2) / (2 * math.pi), math.sqrt(a0 * a2) / a1
+    return float(math.sqrt(a0 / a2) / (2 * math.pi)), float(math.sqrt(a0 * a2) / a1)
 
 
 # ---------------------------------------------------------------
