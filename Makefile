@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout extract own-rules filter test signoff tracking powerup crossings $(CROSSING_RUNS) width pictures clean
+.PHONY: all build layout extract own-rules filter test signoff tracking powerup crossings $(CROSSING_RUNS) width model-temperature pictures clean
 
 all: build
 
@@ -104,6 +104,14 @@ width: build extract
 	  echo "== bp_ac $$1 width $$2"; \
 	  scripts/run_extra.sh benches/bp_ac.sp $$1 $$dir || exit 1; \
 	done
+
+# f0 and Q of the error model and of the filter from 0 C to 70 C at the
+# typical process and supply, each temperature with its own conveyor
+# parameters
+MODEL_TEMPERATURES := 0,10,20,27,40,50,60,70
+
+model-temperature: build
+	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPERATURES) -j 2 --out build/signoff/model_temperature
 
 clean:
 	rm -rf build

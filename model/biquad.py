@@ -1,11 +1,8 @@
 # ---------------------------------------------------------------
 # biquad.py  error model of the four-conveyor biquad
 # ---------------------------------------------------------------
-"""Small-signal model of the filter from the conveyors' terminal
-parameters, the resistor strings and the node loads.
-
-Voltages are taken from vref and every conveyor current flows into its
-terminal:
+"""Conveyor terminal equations, with voltages taken from vref and every
+current flowing into its terminal:
 
     Vx  = beta Vy + zx Ix
     Iz+ = alpha_plus Ix + gamma_plus Vy
@@ -14,6 +11,7 @@ terminal:
 gamma is the output current that follows the y voltage at zero x
 current, mostly the current into the capacitance on x (compensation,
 cascode drains, wire), which the z stages do not copy.
+
 Complex parameters are those measured at f_measure. Where a parameter
 is needed at another frequency, its quadrature part is scaled with
 frequency, as for a capacitance or a small delay."""

@@ -17,11 +17,15 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
 # ---------------------------------------------------------------
 # Logs
 # ---------------------------------------------------------------
+def check_log(text):
+    if match := FAILURE.search(text):
+        raise ModelError(f"ngspice failed: {match.group(0).strip()}")
+
+
 def figures(text):
     """'name = number' lines of a log. A name printed twice, or a value
     that is not a finite number, is an error."""
-    if match := FAILURE.search(text):
-        raise ModelError(f"ngspice failed: {match.group(0).strip()}")
+    check_log(text)
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)

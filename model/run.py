@@ -108,20 +108,23 @@ def filter_deck(environment, folder):
 
 
 def simulate(name, text, folder):
-    """One ngspice run in the bench folder; its figures, or ModelError."""
+    """One ngspice run in the bench folder; its figures, or ModelError.
+    stderr goes to a file of its own, because its messages would
+    otherwise land inside printed numbers."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    errors = folder / f"{name}.err"
     deck.write_text(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    output = log.read_text(errors="replace")
+    with open(log, "w") as output, open(errors, "w") as messages:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                              stderr=messages, stdin=subprocess.DEVNULL)
     if done.returncode != 0:
         raise ModelError(f"ngspice exit {done.returncode} on {deck}")
     try:
-        return extract.figures(output)
+        extract.check_log(errors.read_text(errors="replace"))
+        return extract.figures(log.read_text(errors="replace"))
     except ModelError as error:
-        raise ModelError(f"{log}: {error}") from None
+        raise ModelError(f"{log} or {errors.name}: {error}") from None
 
 
 # ---------------------------------------------------------------

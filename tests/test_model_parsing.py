@@ -88,6 +88,12 @@ def test_garbled_or_failed_log_raises(text):
         extract.figures(text)
 
 
+def test_error_in_stderr_raises():
+    extract.check_log("Note: Starting dynamic gmin stepping\nWarning: singular matrix\n")
+    with pytest.raises(ModelError):
+        extract.check_log("Error: no data saved for Noise analysis; analysis not run\n")
+
+
 def test_missing_figure_raises():
     with pytest.raises(ModelError, match="filter_f0_khz"):
         extract.need(extract.figures(LOG), "filter_f0_khz")
