@@ -144,6 +144,7 @@ def figures(parameters, response, temperature):
     values = {
         "f0_error_pct": abs(predicted["f0_hz"] / filter_f0 - 1) * 100,
         "dr_db": biquad.dynamic_range_db(PEAK_A, noise),
+        "dr_passband_db": biquad.dynamic_range_db(PEAK_A, extract.need(response, "noise_passband_a").real),
         "model_f0_khz": predicted["f0_hz"] / 1e3,
         "filter_f0_khz": filter_f0 / 1e3,
         "model_q": predicted["q"],

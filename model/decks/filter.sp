@@ -68,6 +68,10 @@ let f_start = f0/10
 let f_stop = f0*10
 echo "noise_f_start_hz = $&f_start"
 echo "noise_f_stop_hz = $&f_stop"
+
+* the -3 dB band kept as variables, since the noise plots hold no vectors of the .ac
+set band_low = "$&f_low"
+set band_high = "$&f_high"
 noise v(bp_out) isig dec 100 $&f_start $&f_stop
 let value = onoise_total
 echo "noise_total_a = $&value"
@@ -76,4 +80,9 @@ echo "noise_total_a = $&value"
 setplot previous
 let value = vecmin(onoise_spectrum)
 echo "noise_density_min = $&value"
+
+* the same over the -3 dB band alone, for comparison
+noise v(bp_out) isig dec 1000 $band_low $band_high
+let value = onoise_total
+echo "noise_passband_a = $&value"
 .endc
