@@ -176,3 +176,25 @@ def test_unstable_denominator_raises():
 def test_dynamic_range_without_noise_raises(noise):
     with pytest.raises(ModelError):
         biquad.dynamic_range_db(1e-6, noise)
+
+
+# ---------------------------------------------------------------
+# Notch depth
+# ---------------------------------------------------------------
+@pytest.mark.parametrize("gain", [1.1, 0.9])
+def test_copy_gain_error_only_moves_the_notch(gain):
+    # br = (alpha_H w^2 - w0^2)/D is still zero at w0/sqrt(alpha_H), below
+    # or above f0, and the search must find it either side
+    assert biquad.notch_db(filter_of(highpass=Conveyor(gain, 1, 1, 0))) > 45
+
+
+@pytest.mark.parametrize("name", ["highpass", "lowpass"])
+def test_copy_phase_error_sets_the_notch(name):
+    # a lead of 20 mrad at f_measure in either copy leaves |br| = eps Q f0/f_measure at f0
+    epsilon = 0.02
+    f0, q = biquad.ideal(R1, R2, C1, C2)
+    copy = Conveyor(complex(1, epsilon if name == "highpass" else -epsilon), 1, 1, 0)
+    model = filter_of(**{name: copy})
+    low = abs(biquad.outputs(model, 5e3)["br"])
+    expected = 20 * math.log10(low / (epsilon * q * f0 / biquad.F_MEASURE))
+    assert biquad.notch_db(model) == pytest.approx(expected, abs=0.3)
