@@ -26,6 +26,7 @@ PEAK_A = 1e-6
 # ---------------------------------------------------------------
 PASSIVE_PORTS = ("xl", "xb", "iin", "nodea", "nodeb", "vss")
 PASSIVE_GROUPS = ("XR1_", "XR2_", "XC1_", "XC2_")
+LOADED_NODES = ("xl", "xb", "nodea", "nodeb")
 
 
 def passives(core_text):
@@ -40,7 +41,7 @@ def passives(core_text):
             kept.append(line)
         elif words[0].startswith(PASSIVE_GROUPS):
             kept.append(line)
-        elif words[0].startswith("XCw_") and words[1] in PASSIVE_PORTS[:2] + PASSIVE_PORTS[3:5]:
+        elif words[0].startswith("XCw_") and words[1] in LOADED_NODES:
             kept.append(line)
     for group in PASSIVE_GROUPS + (".param",):
         if not any(line.startswith(group) for line in kept):

@@ -238,3 +238,49 @@ def test_command_without_its_folder_fails():
     assert done.returncode == 1
     assert "SIGNOFF_DIR" in done.stderr
     assert done.stdout == ""
+
+
+# ---------------------------------------------------------------
+# Bench figures
+# ---------------------------------------------------------------
+def bench_inputs(filter_f0_hz, noise_a):
+    parameters = filter_runs()
+    parameters["noise_r_ohm"] = 97e3
+    parameters["noise_psd_v2"] = 4 * extract.BOLTZMANN * (273.15 + 27) * 97e3
+    response = {"filter_f0_khz": filter_f0_hz / 1e3, "filter_q": 2.0, "filter_notch_db": 36.0,
+                "filter_bp_gain_db": 0.0, "noise_total_a": noise_a, "noise_passband_a": noise_a / 3,
+                "noise_density_min": 3e-12, "noise_f_start_hz": 4.9e3, "noise_f_stop_hz": 490e3}
+    return parameters, response
+
+
+def test_bench_figures_known_answer():
+    f0, _ = biquad.ideal(51e3, 102e3, 32e-12, 64e-12)
+    values = run.figures(*bench_inputs(f0 * 1.02, 1e-6 / math.sqrt(2) / 1000), 27)
+    assert values["f0_error_pct"] == pytest.approx((1 - 1 / 1.02) * 100, rel=1e-9)
+    assert values["dr_db"] == pytest.approx(60, abs=1e-9)
+    assert values["dr_passband_db"] == pytest.approx(60 + 20 * math.log10(3), abs=1e-9)
+    assert values["model_q"] == pytest.approx(2, rel=1e-9)
+    lower = run.figures(*bench_inputs(f0 / 1.02, 1e-6 / math.sqrt(2) / 1000), 27)
+    assert lower["f0_error_pct"] == pytest.approx(2, rel=1e-9)
+
+
+def test_bench_figures_fail_on_silent_resistors():
+    parameters, response = bench_inputs(50e3, 3e-9)
+    parameters["noise_psd_v2"] = 0.0
+    with pytest.raises(ModelError, match="rppd"):
+        run.figures(parameters, response, 27)
+
+
+@pytest.mark.parametrize("name", ["filter_f0_khz", "noise_total_a", "noise_passband_a"])
+def test_bench_figures_fail_without_a_response(name):
+    parameters, response = bench_inputs(50e3, 3e-9)
+    del response[name]
+    with pytest.raises(ModelError, match=name):
+        run.figures(parameters, response, 27)
+
+
+def test_bench_figures_fail_on_negative_noise_density():
+    parameters, response = bench_inputs(50e3, 3e-9)
+    response["noise_density_min"] = -1e-13
+    with pytest.raises(ModelError):
+        run.figures(parameters, response, 27)

@@ -63,7 +63,10 @@ echo "filter_notch_db = $&value"
 * ---------------------------------------------------------------
 * Band-pass output noise
 * ---------------------------------------------------------------
-* One decade either side of the measured f0
+* One decade either side of the measured f0, where the band-pass
+* response stays within 26 dB of its peak, so both skirts count. The
+* white noise of the output stages beyond that band is limited by the
+* next stage, which this bench does not model.
 let f_start = f0/10
 let f_stop = f0*10
 echo "noise_f_start_hz = $&f_start"
