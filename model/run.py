@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------
 # run.py  model bench: parameters, filter response and noise
 # ---------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
@@ -174,6 +175,7 @@ def figures(parameters, response, temperature):
             f"beta_mrad_{key}": biquad.phase_mrad(conveyor.beta),
             f"rx_ohm_{key}": conveyor.zx.real,
             f"xx_ohm_{key}": conveyor.zx.imag,
+            f"gamma_cap_ff_{key}": -conveyor.gamma_plus.imag / (2 * math.pi * biquad.F_MEASURE) * 1e15,
         }
     return values
 
