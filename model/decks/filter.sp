@@ -81,6 +81,7 @@ echo "noise_total_a = $&value"
 
 * The spectrum is in the plot before the integrated one.
 setplot previous
+wrdata bp_noise.dat onoise_spectrum
 let value = vecmin(onoise_spectrum)
 echo "noise_density_min = $&value"
 
