@@ -47,6 +47,12 @@ Xlowpass          nodea xl   xl   br    lp    lp
 Xhighpass         vref  hx   hx   br    hp    hp
 + en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_lh
 
+* L's z+ copy misses the current into the capacitance on its x, which
+* leaves a quadrature residual at br. The same current, taken from node
+* A into x of H, reaches br through H's z+ copy with the opposite sign.
+* 0.25 pF brings fast_hot over 30 dB; more costs slow_cold over mismatch.
+XCn nodea hx cap_cmim w=12.9u l=12.9u
+
 * test loop changeover and negative-damping leg
 Xtest b7 bp iin nodeb vref loop_close en_a vbn vdd vss test_switch
 
@@ -77,7 +83,7 @@ Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=4
 * damp the loop by about 8%. With the first 3 of 6 units of R1 and the
 * first 5 of 12 units of R2 over the well, that current nets to zero at
 * the copied ends, and what is left lands on the capacitor nodes.
-.param runit_l = 312.3u
+.param runit_l = 311.1u
 
 * R1: 6 units from x of the low-pass conveyor to the summing node
 XR1_1 xl   r1_1 nodea rppd w=10u l=runit_l
