@@ -87,7 +87,10 @@ class String:
 class Biquad:
     """c1 and c2 hold the capacitor banks with their well and wire loads.
     ga and gb are the admittances of every other load on nodes A and B
-    (conveyor outputs, keeper, test switch, resistor bodies)."""
+    (conveyor outputs, keeper, test switch, resistor bodies). cancel is
+    the admittance from node A into x of H, whose current H copies to br
+    against the current that L's z+ does not copy; its load on node A is
+    part of c1 and ga."""
     summer: Conveyor
     bandpass: Conveyor
     lowpass: Conveyor
@@ -99,6 +102,7 @@ class Biquad:
     ga: complex = 0
     gb: complex = 0
     f_measure: float = F_MEASURE
+    cancel: complex = 0
 
     def __post_init__(self):
         for name in ("summer", "bandpass", "lowpass", "highpass"):
@@ -112,13 +116,14 @@ class Biquad:
             if value.imag != 0 or value.real <= 0:
                 raise ModelError(f"{name}: {getattr(self, name)!r} is not a positive real number")
             object.__setattr__(self, name, value.real)
-        for name in ("ga", "gb"):
+        for name in ("ga", "gb", "cancel"):
             object.__setattr__(self, name, checked(name, getattr(self, name)))
 
     def at(self, ratio):
         return Biquad(self.summer.at(ratio), self.bandpass.at(ratio), self.lowpass.at(ratio),
                       self.highpass.at(ratio), self.r1.at(ratio), self.r2.at(ratio), self.c1, self.c2,
-                      at_frequency(self.ga, ratio), at_frequency(self.gb, ratio), self.f_measure)
+                      at_frequency(self.ga, ratio), at_frequency(self.gb, ratio), self.f_measure,
+                      at_frequency(self.cancel, ratio))
 
 
 # ---------------------------------------------------------------
@@ -188,7 +193,7 @@ def outputs(model, frequency):
     i2 = (bandpass.beta * vb - v_sum) / r2
     ix_l = -local.r1.x_share * i1
     ix_b = -local.r2.x_share * i2
-    ix_h = summer.alpha_minus * i_sum
+    ix_h = summer.alpha_minus * i_sum + local.cancel * va
 
     # a pin current leaves the macro, so it is minus the terminal current
     bp = bandpass.alpha_minus * ix_b + bandpass.gamma_minus * vb

@@ -108,7 +108,8 @@ def model(values, f_measure):
     gb = pair(values, "node_izp_s") + pair(values, "node_vk_nodeb") + passive_b.real
     conveyors = {name: conveyor(values, key) for name, key in CONVEYORS.items()}
     return Biquad(**conveyors, r1=string(values, 1), r2=string(values, 2),
-                  c1=passive_a.imag / omega, c2=passive_b.imag / omega, ga=ga, gb=gb, f_measure=f_measure)
+                  c1=passive_a.imag / omega, c2=passive_b.imag / omega, ga=ga, gb=gb, f_measure=f_measure,
+                  cancel=pair(values, "cancel"))
 
 
 def noise_ratio(values, temperature_c):

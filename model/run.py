@@ -25,14 +25,15 @@ PEAK_A = 1e-6
 # ---------------------------------------------------------------
 # Netlist pieces
 # ---------------------------------------------------------------
-PASSIVE_PORTS = ("xl", "xb", "iin", "nodea", "nodeb", "vss")
-PASSIVE_GROUPS = ("XR1_", "XR2_", "XC1_", "XC2_")
+PASSIVE_PORTS = ("xl", "xb", "iin", "nodea", "nodeb", "hx", "vss")
+PASSIVE_GROUPS = ("XR1_", "XR2_", "XC1_", "XC2_", "XCn")
 LOADED_NODES = ("xl", "xb", "nodea", "nodeb")
 
 
 def passives(core_text):
-    """R1, R2, C1 and C2 with the wire and well loads on their nodes, copied
-    from the core, as a subcircuit of their own."""
+    """R1, R2, C1 and C2 with the wire and well loads on their nodes and
+    the cancelling capacitor from node A to x of H, copied from the core,
+    as a subcircuit of their own."""
     kept = []
     for line in core_text.splitlines():
         words = line.split()

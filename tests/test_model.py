@@ -198,3 +198,38 @@ def test_copy_phase_error_sets_the_notch(name):
     low = abs(biquad.outputs(model, 5e3)["br"])
     expected = 20 * math.log10(low / (epsilon * q * f0 / biquad.F_MEASURE))
     assert biquad.notch_db(model) == pytest.approx(expected, abs=0.3)
+
+
+def cancelled(gamma, cancel):
+    model = filter_of(lowpass=Conveyor(1, 1, 1, 0, gamma_plus=gamma))
+    return Biquad(model.summer, model.bandpass, model.lowpass, model.highpass, model.r1, model.r2,
+                  model.c1, model.c2, cancel=cancel)
+
+
+def test_cancelling_capacitor_removes_the_uncopied_x_current():
+    # L's z+ misses 1 pF of x current; the same admittance from node A into
+    # x of H cancels it at br, and the opposite sign doubles the residual
+    gamma = -2j * math.pi * biquad.F_MEASURE * 1e-12
+    alone = biquad.notch_db(cancelled(gamma, 0))
+    assert alone < 40
+    assert biquad.notch_db(cancelled(gamma, -gamma)) > alone + 30
+    assert biquad.notch_db(cancelled(gamma, gamma)) == pytest.approx(alone - 6.02, abs=0.3)
+
+
+def test_cancelling_admittance_reaches_only_br_and_hp():
+    cancel = 2j * math.pi * biquad.F_MEASURE * 0.25e-12
+    plain = biquad.outputs(filter_of(), 50e3)
+    model = filter_of()
+    with_cancel = biquad.outputs(Biquad(model.summer, model.bandpass, model.lowpass, model.highpass,
+                                        model.r1, model.r2, model.c1, model.c2, cancel=cancel), 50e3)
+    assert with_cancel["bp"] == pytest.approx(plain["bp"], rel=1e-12)
+    assert with_cancel["lp"] == pytest.approx(plain["lp"], rel=1e-12)
+    assert abs(with_cancel["br"] - plain["br"]) > 1e-3 * abs(plain["br"])
+    assert with_cancel["hp"] - plain["hp"] == pytest.approx(-(with_cancel["br"] - plain["br"]), rel=1e-9)
+
+
+def test_garbled_cancelling_admittance_raises():
+    model = filter_of()
+    with pytest.raises(ModelError):
+        Biquad(model.summer, model.bandpass, model.lowpass, model.highpass, model.r1, model.r2,
+               model.c1, model.c2, cancel=float("nan"))

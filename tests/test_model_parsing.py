@@ -54,7 +54,8 @@ def filter_runs(r1=51e3, r2=102e3, c1=32e-12, c2=64e-12):
         values[f"node_vp{index}x_re"], values[f"node_vp{index}x_im"] = 1 / resistance, 0.0
         values[f"node_vp{index}node_re"], values[f"node_vp{index}node_im"] = 0.0, omega * capacitance
     for name in ("node_izp_re_s", "node_izp_im_s", "node_izp_re_b", "node_izp_im_b",
-                 "node_vk_nodea_re", "node_vk_nodea_im", "node_vk_nodeb_re", "node_vk_nodeb_im"):
+                 "node_vk_nodea_re", "node_vk_nodea_im", "node_vk_nodeb_re", "node_vk_nodeb_im",
+                 "cancel_re", "cancel_im"):
         values[name] = 0.0
     return values
 
@@ -190,9 +191,9 @@ def test_passives_of_the_core():
     with open(os.path.join(ROOT, "cells", "biquad_core.spice")) as handle:
         text = run.passives(handle.read())
     lines = text.splitlines()
-    assert lines[0] == ".subckt passives xl xb iin nodea nodeb vss"
-    count = {group: sum(line.startswith(group) for line in lines) for group in ("XR1_", "XR2_", "XC1_", "XC2_")}
-    assert count == {"XR1_": 6, "XR2_": 12, "XC1_": 10, "XC2_": 20}
+    assert lines[0] == ".subckt passives xl xb iin nodea nodeb hx vss"
+    count = {group: sum(line.startswith(group) for line in lines) for group in ("XR1_", "XR2_", "XC1_", "XC2_", "XCn")}
+    assert count == {"XR1_": 6, "XR2_": 12, "XC1_": 10, "XC2_": 20, "XCn": 1}
     wires = sorted(line.split()[0] for line in lines if line.startswith("XCw_"))
     assert wires == ["XCw_nodea", "XCw_nodeb", "XCw_wella", "XCw_wellb", "XCw_xb", "XCw_xl"]
 
@@ -205,17 +206,18 @@ XR1_2 r1_1 iin vss rppd w=10u l=runit_l
 XR2_1 xb iin nodeb rppd w=10u l=runit_l
 XC1_1 nodea vss cap_cmim w=cunit l=cunit
 XC2_1 nodeb vss cap_cmim w=cunit l=cunit
+XCn nodea hx cap_cmim w=12.9u l=12.9u
 .ends biquad_core
 """
 
 
 def test_passives_of_a_small_core():
-    assert len(run.passives(CORE).splitlines()) == 2 + 7
+    assert len(run.passives(CORE).splitlines()) == 2 + 8
 
 
 def test_resistor_to_an_outside_node_raises():
-    with pytest.raises(ModelError, match="hx"):
-        run.passives(CORE.replace("XR1_1 xl r1_1", "XR1_1 hx r1_1"))
+    with pytest.raises(ModelError, match="bp"):
+        run.passives(CORE.replace("XR1_1 xl r1_1", "XR1_1 bp r1_1"))
 
 
 def test_core_without_r1_raises():

@@ -25,14 +25,16 @@ Vk_bp    kbp    0 0.55
 * One copy for each string. The x end and the well node move
 * together, as node A and x of L (or node B and x of B) do in the
 * filter, and the summing end is held.
-Xpass1 p1x p2x psum1 p1node p2node 0 passives
+Xpass1 p1x p2x psum1 p1node p2node p1hx 0 passives
 Vp1x    p1x    0 {vref_level} ac 0
 Vp1node p1node 0 {vref_level} ac 0
+Vp1hx   p1hx   0 {vref_level}
 Vp1sum  psum1  0 {vref_level}
 Vp1xb   p2x    0 {vref_level}
 Vp1nb   p2node 0 {vref_level}
 
-Xpass2 q1x q2x psum2 q1node q2node 0 passives
+Xpass2 q1x q2x psum2 q1node q2node q2hx 0 passives
+Vp2hx   q2hx   0 {vref_level}
 Vp2x    q2x    0 {vref_level} ac 0
 Vp2node q2node 0 {vref_level} ac 0
 Vp2sum  psum2  0 {vref_level}
@@ -129,6 +131,12 @@ foreach source vk_nodea vk_nodeb vp1x vp1node vp1sum vp2x vp2node vp2sum
   let value = -imag(i({$source}))
   echo "node_{$source}_im = $&value"
 end
+
+* current that node A's swing drives into x of H
+let value = real(i(vp1hx))
+echo "cancel_re = $&value"
+let value = imag(i(vp1hx))
+echo "cancel_im = $&value"
 
 * ---------------------------------------------------------------
 * Resistor noise
