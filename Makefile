@@ -26,9 +26,15 @@ LAYOUT_SCRIPTS := $(filter-out %_png.py,$(wildcard layout/*.py))
 
 layout: build/gds/.built
 
+# The kit's PCell library writes a fixed file name under TMPDIR while it
+# loads, so two layout builds at once (planted faults) each get a TMPDIR
+# of their own.
 build/gds/.built: $(LAYOUT_SCRIPTS)
 	mkdir -p build/gds
-	for script in $(LAYOUT_SCRIPTS); do klayout -zz -r $$script || exit 1; done
+	for script in $(LAYOUT_SCRIPTS); do \
+	  scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r $$script; status=$$?; \
+	  rm -rf $$scratch; [ $$status -eq 0 ] || exit 1; \
+	done
 	touch $@
 
 # LU.b and wide-line spacing on every built GDS. An empty build/gds
@@ -138,4 +144,7 @@ clean:
 LAYOUT_PICTURES := $(wildcard layout/*_png.py)
 
 pictures: layout
-	for script in $(LAYOUT_PICTURES); do klayout -zz -r $$script || exit 1; done
+	for script in $(LAYOUT_PICTURES); do \
+	  scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r $$script; status=$$?; \
+	  rm -rf $$scratch; [ $$status -eq 0 ] || exit 1; \
+	done

@@ -478,3 +478,85 @@ the transient fallback and a false state. The nodesets now follow the
 supply's vref, and the operating point converges directly at every
 corner and crossing. Nodesets on the capacitor nodes as well failed
 again at slow_cold.
+
+7.12 Notch at fast_hot
+----------------------
+
+The error model showed that the notch residual at fast_hot comes mostly
+from the current into the capacitance on x of L (its 1 pF Miller
+capacitor, cascode drains and wiring), which L's z+ copy to br does not
+carry. With that term set to zero the model's notch at fast_hot rose
+from 28.6 dB to 45.8 dB. H's x is a low-impedance node at vref, so a
+capacitor from node A into x of H draws the same kind of current and H
+copies it to br with the opposite sign. The capacitor's value trades
+slow_cold against fast_hot, since the residual left by the other
+conveyors changes sign between them (br_ac, signoff sim at 2026-12-25
+on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - tt (dB)
+     - slow_cold (dB)
+     - fast_hot (dB)
+     - slow_cold, 10 samples (dB)
+   * - none (run B)
+     - 36.2
+     - 36.7
+     - 28.9
+     - 29.7 to 41.7, one under 30
+   * - 0.45 pF
+     - 59.1
+     - 30.7
+     - 33.1
+     - not run
+   * - 0.36 pF
+     - 46.1
+     - 31.6
+     - 32.2
+     - 27.0 to 34.1, four under 30
+   * - 0.25 pF
+     - 41.4
+     - 33.1
+     - 31.0
+     - 27.9 to 36.0, one under 30
+
+0.25 pF is used. It also loads node A, so the resistor unit went from
+312.3 um to 311.1 um to keep f0 centred. The slow_cold mismatch row is
+limited by the spread of the z copies (ccii_alpha_mismatch) and stays
+listed.
+
+7.13 Test count without an oscillation
+--------------------------------------
+
+The saturation timer of the sequencer ran only after the second
+comparator edge, so a test whose oscillator never started left done low
+for ever. The timer now runs from the start of the comparator clock,
+and the test ends with count 1023 after 1024 cycles. A single wrong
+comparator decision at a crossing added a rising edge and halved the
+count. A rising edge now counts only after the comparator has been low
+for five clk cycles, which rejects the extra edge at either crossing
+(counter_sim, cases chatter_*).
+
+7.14 Error model
+----------------
+
+The first model read Q = 2.17 against 2.03 at tt, and a notch of
+20.8 dB against 36.2 dB. The z stages copy the x driver's current but
+not the current into the capacitance on x (about 1.1 pF in B and L),
+which in the filter sits across R2 and R1. It is now a term of its own
+(gamma), measured with y driven and x open, and the model reads 2.024
+and 35.3 dB. At 0 C and 10 C the bench first failed with missing
+figures, because ngspice's notes on stderr landed inside the printed
+numbers; stderr now goes to a file of its own, which is checked for
+errors. .noise stops with "no data saved for Noise analysis" when the
+deck has a save line, so the filter deck has none.
+
+7.15 Counter flow
+-----------------
+
+The inputs have a minimum delay of 0 while the clock tree adds 0.15 ns
+to 0.35 ns of latency, so the flow puts a delay cell on test and rst_n
+to mend hold. Fill cells are placed after routing, so check_drc runs
+again on the final layout.

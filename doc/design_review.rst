@@ -151,8 +151,8 @@ shortest simulation that shows it.
 3 Review of the first circuit
 =============================
 
-The first transistor circuit was reviewed as a whole and seven cases
-(9 to 15) were found. Each is given below with the test or run that
+The first transistor circuit was reviewed as a whole and eight cases
+(9 to 16) were found. Each is given below with the test or run that
 covers it and its result on the circuit of this release. Whole-run
 figures come from `signoff run signoff/biquad.toml` named in the
 README's results table, with the conveyors, bias_gen and test_switch
@@ -176,11 +176,14 @@ simulated from their extraction.
        its enable (which the sequencer changes on the falling clk edge);
        the comparator latch and tail and the logic clock gate were
        mended the same way. The operating point is free of NaN (set
-       ngdebug, fast_hot). test_mode runs to done at tt (count 165,
-       0.26%), but still stops with "timestep too small" 1.5 ns to 2 ns
-       into a falling clk edge at slow_cold (174.5 us) and fast_hot
-       (173.0 us), and the three samples give no count. The cause is not
-       found; test_frequency and test_frequency_mismatch stay listed.
+       ngdebug, fast_hot). test_mode runs to done at tt, but still stops
+       with "timestep too small" on a clk edge at slow_cold and
+       fast_hot. A reduced deck and a record of the Newton iterates show
+       that Newton diverges in the clock path and the comparator within
+       one 1.5 ns step, that PSP returns NaN only afterwards, and that
+       the NaN stays in the solution vector, so that every retry fails.
+       No design change tried held at all three corners (design notes,
+       7.9). test_frequency and test_frequency_mismatch stay listed.
    * - 10
      - One test_mode run took about 25 CPU minutes.
      - CPU of each run, whole run under 120 CPU minutes
@@ -243,3 +246,15 @@ simulated from their extraction.
        and notch_mismatch_slow_cold gives 29.7 dB to 41.7 dB with one
        sample of ten under 30 dB. Both misses are listed with their
        attempts.
+   * - 16
+     - A test whose oscillator never started left done low for ever,
+       and one extra comparator edge a period halved the count.
+     - counter_sim: the self-checking bench of test_sequencer against
+       its reference model, and the reset test in Icarus
+     - The timer runs from the start of the comparator clock and ends a
+       dead test with count 1023 after 1024 cycles; a rising edge counts
+       only after five low cycles. 31 cases, among them a dead and a
+       stalled oscillator and chatter at either crossing, with no
+       failure and no unknown output after reset (counter_bench and
+       counter_reset met). The planted fault counter_off_by_one is
+       caught with 25 misses.
