@@ -137,6 +137,220 @@ The sign-off corners are these.
      - 70 C
      - 1.32 V
 
+4 Electrical characteristics
+============================
+
+The table below gives every row of the specification at every corner
+at which it is judged. Unless noted, the figures come from the whole
+sign-off run of 2026-12-25 at commit bcf1eb3 (run D), in which the
+conveyors, bias_gen and test_switch are simulated from their extracted
+layout (wiring capacitance) and the other blocks from their schematics
+with estimated wire loads. The source column says whether a figure comes
+from that netlist ("extracted core"), from the error model, or from a
+logic simulation or flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 10 10 10 14 20
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+     - State
+   * - Band-pass f0 (kHz)
+     - 40 to 60
+     - 48.61
+     - 40.32
+     - 59.51
+     - extracted core
+     - met
+   * - Band-pass Q
+     - 1.7 to 2.3
+     - 2.024
+     - 2.090
+     - 1.983
+     - extracted core
+     - met
+   * - Notch, band-reject minimum below its 5 kHz level (dB)
+     - at least 30
+     - 42.5
+     - 32.8
+     - 31.0
+     - extracted core
+     - met
+   * - Test-mode frequency against f0 (%)
+     - at most 5
+     - 0.26
+     - no count
+     - no count
+     - extracted core
+     - met at tt only
+   * - Settling from enable, within 1% (us)
+     - at most 150
+     - 32.1
+     - 51.0
+     - 21.5
+     - extracted core
+     - met
+   * - Supply current at 1.2 V, 27 C (uA)
+     - at most 90
+     - 87.3
+     -
+     -
+     - extracted core
+     - met
+   * - Power-down current at 70 C, clk running (nA)
+     - at most 200
+     -
+     -
+     - 127.6
+     - extracted core
+     - met
+   * - Model f0 against the extracted f0 (%)
+     - at most 3
+     - 0.37
+     - 0.46
+     - 0.29
+     - model
+     - met
+   * - Dynamic range at 1 uA peak, stretch (dB)
+     - at least 56
+     - 46.7
+     - 48.3
+     - 44.8
+     - model (.noise)
+     - missed
+   * - THD at 1 uA peak below the fundamental, stretch (dB)
+     - at least 40
+     - 46.7
+     - 40.7
+     - 50.2
+     - extracted core
+     - met
+   * - Band-pass gain at f0, 1 uA tone (dB)
+     - -1.5 to 1.5 (-0.5 to 0.5 at tt)
+     - -0.000
+     - 0.184
+     - -0.151
+     - extracted core
+     - met
+   * - Follower phase margin, worst conveyor (deg)
+     - at least 60
+     - 66.2
+     - 69.3
+     - 62.7
+     - extracted core
+     - met
+   * - Bias start-up (us)
+     - at most 30
+     - 3.39
+     - 4.20
+     - 3.07
+     - extracted core
+     - met
+   * - Q over 10 mismatch samples
+     - 1.7 to 2.3
+     - 2.009 to 2.044
+     -
+     -
+     - extracted core
+     - met
+   * - Notch over 10 mismatch samples (dB)
+     - at least 30
+     - 38.3 to 48.3
+     -
+     -
+     - extracted core
+     - met
+   * - Notch over 10 slow_cold samples (dB)
+     - at least 30
+     -
+     - 27.7 to 35.8
+     -
+     - extracted core
+     - one sample missed
+   * - Test-mode frequency over 3 samples (%)
+     - at most 5
+     - no count
+     -
+     -
+     - extracted core
+     - not measured
+   * - Settling after a tone during power-down (us)
+     - at most 150
+     - 65.0
+     - 88.0
+     - 50.8
+     - extracted core
+     - met
+   * - Settling over 4 slow_cold samples (us)
+     - at most 150
+     -
+     - 50.2 to 53.1
+     -
+     - extracted core
+     - met, residual at br -0.31% to -0.34%
+   * - Counter bench failures, reset unknowns
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - Icarus
+     - met
+   * - Counter route violations, setup and hold slack (ns)
+     - 0, at least 0
+     - 0, 298.77, 0.108
+     -
+     -
+     - OpenROAD flow, slow and fast corners, 5% derate
+     - met
+
+The resistor unit centres f0 on the extracted core. The schematic of
+every cell gives 48.66 kHz, 40.34 kHz and 59.57 kHz (Q 2.026, 2.091 and
+1.986) at tt, slow_cold and fast_hot (`signoff sim bp_ac --schematic`
+at commit a543999). At the crossings of passives against transistors,
+which the specification's ranges allow but the sign-off corners do not
+hold, f0 is 39.94 kHz (fast transistors at 70 C with wcs passives) and
+60.05 kHz (slow transistors at 0 C with bcs passives), 0.15% and 0.08%
+outside the window, and the notch is at least 30.1 dB (`make crossings`
+at commit a543999).
+
+The output quiescent currents and the least current of each pin with a
+1 uA tone at each corner are given below (filter_tran, run D). Each pin's
+quiescent current stays above its signal peak at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - I_Q at tt (uA)
+     - Least current, tt (uA)
+     - Least current, slow_cold (uA)
+     - Least current, fast_hot (uA)
+   * - bp
+     - 2.48
+     - 1.48
+     - 0.78
+     - 2.61
+   * - lp
+     - 4.90
+     - 2.93
+     - 1.66
+     - 5.03
+   * - hp
+     - 5.27
+     - 3.24
+     - 1.86
+     - 5.68
+   * - br
+     - 3.64
+     - 3.60
+     - 2.66
+     - 4.81
+
 5 Test mode
 ===========
 
@@ -189,3 +403,158 @@ currents settle within 1% in the time given in Section 4. After the
 first supply-up the macro needs about 0.4 s before its first enable,
 while the precharge charges the input coupling capacitor through the
 electrode's 1 MOhm.
+
+The figures of this section come from run D: enable settling 32.1 us,
+51.0 us and 21.5 us, and 65.0 us, 88.0 us and 50.8 us when a 1 uA, 5 kHz
+tone reached the input while en was low. With en low the macro draws
+127.6 nA at fast_hot with clk running and a 1 uA tone at the input, and
+no output pin carries more than 2.1 nA.
+
+7 Area
+======
+
+The conveyors, bias_gen and test_switch are drawn. The other blocks and
+the passives are not, so the passive area is given as drawn device area
+from the schematics. The drawn cells are listed below with their area
+from the sign-off runs of their own configurations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Plot
+   * - do_ccii_s (summer)
+     - 16392
+     - layout_do_ccii_s.png
+   * - do_ccii_lh (low-pass and high-pass, twice)
+     - 16123
+     - layout_do_ccii_lh.png
+   * - do_ccii_b (band-pass)
+     - 15420
+     - layout_do_ccii_b.png
+   * - bias_gen
+     - 11100
+     - bias_gen.png
+   * - test_switch
+     - 1652
+     - test_switch.png
+
+The five drawn cells of the macro take 76810 um2. The passives take
+141453 um2, made up as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Passive
+     - Devices
+     - Area (um2)
+   * - R1 and R2
+     - 18 rppd units, 10 um by 311.1 um
+     - 55998
+   * - C1 and C2
+     - 30 MIM units, 46.19 um square (3.2 pF)
+     - 64005
+   * - Cancelling capacitor
+     - one MIM unit, 12.9 um square (0.25 pF)
+     - 166
+   * - Miller capacitors
+     - 3.5 pF in do_ccii_s, 1 pF in each other conveyor
+     - 4333
+   * - Miller nulling resistors
+     - rppd, 1 um wide
+     - 900
+   * - Bypass capacitors
+     - vref, hold line, logic supply
+     - 16051
+
+8 Error model
+=============
+
+The error model (model/biquad.py) takes alpha (magnitude and phase),
+beta, x impedance and the uncopied x current of each conveyor, the
+resistor strings with their well current, the capacitor banks with
+their well and wire loads, the node admittances of nodes A and B, and
+the admittance of the cancelling capacitor, all measured at the same
+corner on the same netlist. It predicts f0 and Q from the determinant of
+the node equations, and the band-pass gain and notch from a complex
+solve of the four output currents. The model's figures beside the
+filter's are given below (run D).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, model / filter
+     - slow_cold, model / filter
+     - fast_hot, model / filter
+   * - f0 (kHz)
+     - 48.79 / 48.61
+     - 40.50 / 40.32
+     - 59.68 / 59.51
+   * - Q
+     - 2.017 / 2.024
+     - 2.073 / 2.090
+     - 1.983 / 1.983
+   * - Notch (dB)
+     - 40.9 / 42.5
+     - 34.6 / 32.8
+     - 30.8 / 31.0
+   * - Band-pass gain at f0 (dB)
+     - 0.010 / 0.016
+     - 0.212 / 0.218
+     - -0.146 / -0.142
+   * - Dynamic range at 1 uA peak (dB)
+     - 46.7
+     - 48.3
+     - 44.8
+
+The band-pass output noise is integrated from f0/10 to 10 f0 from an
+ngspice .noise run of the filter at the same corner, in which the rppd
+units give 4kTR. Over the -3 dB band alone the dynamic range is 55.6 dB,
+57.2 dB and 53.7 dB. At tt about half the noise at f0 comes from the
+band-pass conveyor and a third from bias_gen. ngspice's transient has
+no device noise, so the test mode's noise is not estimated. Over
+temperature at tt (0 C to 70 C, make model-temperature at commit
+864e6f3) the model follows the filter's f0 within 0.37%.
+
+9 Plots
+=======
+
+The plots below are made by doc/plots.py from the runs named beside
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Plot
+     - Content and run
+   * - responses_tt.png
+     - the four output currents against frequency at tt, `make responses`
+       at commit a543999
+   * - bandpass_corners.png
+     - the band-pass response at the three corners, the same runs
+   * - test_mode_tt.png
+     - node A and done during the test sequence at tt, run D
+   * - enable_tt.png
+     - the four output currents after en rises at 10 us, tt, run D
+   * - bp_noise_tt.png
+     - the band-pass output noise density at tt, the model bench of run D
+   * - layout_do_ccii_s.png, layout_do_ccii_lh.png, layout_do_ccii_b.png,
+       bias_gen.png, test_switch.png
+     - the drawn cells, `make pictures`
+
+10 What was run and what was not
+================================
+
+Every row of Section 4 was run at the corners given, in one whole
+sign-off run. The test mode counts at tt only: at slow_cold, at
+fast_hot and in one mismatch sample the transient stops on a clock
+edge, and in two mismatch samples the oscillation grew too slowly for a
+count within the 400 us of the run. The stretch row dynamic_range is
+missed. The crossings of supply, temperature, transistors and passives
+were run once outside sign-off and not over mismatch. The whole macro
+was not run from a supply ramp, the top level, the passives and the
+undrawn blocks are not laid out, and the model gives no THD. The open
+items are listed in signoff/pending, which CI prints.

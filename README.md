@@ -15,7 +15,10 @@ In this release the three conveyor variants, bias_gen and test_switch are
 drawn in KLayout from the kit's PCells, and every row of the macro is
 simulated with those five cells extracted (wiring capacitance). The
 passives stay kit devices, and the remaining blocks are schematics joined
-by estimated wire loads.
+by estimated wire loads. A Python error model predicts f0, Q, the notch
+and the band-pass gain from the conveyors' measured parameters, and the
+test sequencer has a self-checking bench and goes through the kit's
+stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -79,35 +82,42 @@ through the electrode's 1 MOhm (364 ms at tt, 355 ms at slow_cold and
 
 Each row of the specification is given below at every corner it is
 judged at. The figures come from the whole sign-off run
-`signoff run signoff/biquad.toml` of 2026-12-25 at commit 60182bc
-(run B), with the conveyors, bias_gen and test_switch extracted and the
+`signoff run signoff/biquad.toml` of 2026-12-25 at commit bcf1eb3
+(run D), with the conveyors, bias_gen and test_switch extracted and the
 other blocks as schematics. signoff labels such a mixed netlist
 "on the schematic". Mismatch rows use the fixed seeds that sign-off
-gives.
+gives. The error model's figures come from the same run, whose model
+bench already ran the model of commit a543999 (the cancelling
+capacitor of Section 3.3 included), and equal those of
+`signoff sim signoff/biquad.toml model` at that commit.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| f0 (kHz) | 40 to 60 | 48.61 | 40.31 | 59.50 | met on the extracted core |
-| q | 1.7 to 2.3 | 2.031 | 2.098 | 1.990 | met on the extracted core |
-| notch (dB) | at least 30 | 36.2 | 36.7 | 28.9 | missed at fast_hot, listed |
-| test_frequency (%) | at most 5 | 0.26 (count 165; `signoff sim` at commit e3bc797, as run B's tt run timed out) | stops at 174.5 us | stops at 173.0 us | met at tt, not measured elsewhere, listed |
-| enable_settle (us) | at most 150 | 32.1 | 51.3 | 18.3 | met |
+| f0 (kHz) | 40 to 60 | 48.61 | 40.32 | 59.51 | met on the extracted core |
+| q | 1.7 to 2.3 | 2.024 | 2.090 | 1.983 | met on the extracted core |
+| notch (dB) | at least 30 | 42.5 | 32.8 | 31.0 | met |
+| test_frequency (%) | at most 5 | 0.26 (count 165) | stops at 190.5 us | stops at 174.0 us | met at tt, not measured elsewhere, listed |
+| enable_settle (us) | at most 150 | 32.1 | 51.0 | 21.5 | met |
 | supply_current (uA) | at most 90 | 87.3 | | | met |
 | powerdown_current (nA) | at most 200 | | | 127.6 | met |
-| model_f0 | within 3% | | | | model not built, listed |
-| dynamic_range (dB, stretch) | at least 56 | | | | model not built |
+| model_f0 (%) | at most 3 | 0.37 | 0.46 | 0.29 | met |
+| dynamic_range (dB, stretch) | at least 56 | 46.7 | 48.3 | 44.8 | missed, listed |
 | thd (dB below, stretch) | at least 40 | 46.7 | 40.7 | 50.2 | met |
-| function_typical (dB) | -0.5 to 0.5 | -0.003 | | | met |
-| function (dB) | -1.5 to 1.5 | -0.003 | 0.182 | -0.155 | met |
-| follower_stability (deg) | at least 60 | 66.2 | 69.3 | 62.7 | met; from `signoff sim loop` at commit 48a2353, as run B's slow_cold run fell to a false operating point, since mended |
+| function_typical (dB) | -0.5 to 0.5 | -0.000 | | | met |
+| function (dB) | -1.5 to 1.5 | -0.000 | 0.184 | -0.151 | met |
+| follower_stability (deg) | at least 60 | 66.2 | 69.3 | 62.7 | met |
 | bias_startup (us) | at most 30 | 3.39 | 4.20 | 3.07 | met |
-| q_mismatch, 10 samples | 1.7 to 2.3 | 2.016 to 2.051 | | | met |
-| notch_mismatch (dB), 10 samples | at least 30 | 34.1 to 47.5 | | | met |
-| test_frequency_mismatch, 3 samples | at most 5% | no count (time-out) | | | not measured, listed |
-| counter_bench, counter_reset, counter_route, counter_setup_slack, counter_hold_slack | | | | | counter bench and flow not built, listed |
-| enable_after_tone (us), project row | at most 150 | 67.0 | 88.0 | 50.9 | met |
-| enable_settle_mismatch_slow_cold (us), project row, 4 samples | at most 150 | | 50.8 to 55.8 | | met, residual at br -0.39% to -0.48% |
-| notch_mismatch_slow_cold (dB), project row, 10 samples | at least 30 | | 29.7 to 41.7 | | missed in one sample, listed |
+| q_mismatch, 10 samples | 1.7 to 2.3 | 2.009 to 2.044 | | | met |
+| notch_mismatch (dB), 10 samples | at least 30 | 38.3 to 48.3 | | | met |
+| test_frequency_mismatch, 3 samples | at most 5% | no count | | | not measured, listed |
+| counter_bench (failures) | 0 | 0 | | | met, no corner |
+| counter_reset (unknown outputs) | 0 | 0 | | | met, no corner |
+| counter_route (violations) | 0 | 0 | | | met, no corner |
+| counter_setup_slack (ns) | at least 0 | 298.77 | | | met, worst of slow and fast |
+| counter_hold_slack (ns) | at least 0 | 0.108 | | | met, worst of slow and fast |
+| enable_after_tone (us), project row | at most 150 | 65.0 | 88.0 | 50.8 | met |
+| enable_settle_mismatch_slow_cold (us), project row, 4 samples | at most 150 | | 50.2 to 53.1 | | met, residual at br -0.31% to -0.34% |
+| notch_mismatch_slow_cold (dB), project row, 10 samples | at least 30 | | 27.7 to 35.8 | | missed in one sample, listed |
 
 The project rows are these. enable_after_tone repeats the enable bench
 with a 1 uA, 5 kHz electrode tone at iin while en is low.
@@ -115,26 +125,60 @@ enable_settle_mismatch_slow_cold runs enable over four slow_cold samples
 and prints the residual at br at the end of the run.
 notch_mismatch_slow_cold runs br_ac over ten slow_cold samples.
 
-The planted fault bias_startup_left_on (the start-up injector's gate on
-vss in the bias schematic and layout) raises the power-down current to
-19.8 uA (signoff sim powerdown at fast_hot on a patched copy) and fails powerdown_current, as it must. The planted fault
-clk_ungated (the clock gate held open) gives no figure, because its
-powerdown run stops with "timestep too small", and it is listed as open.
+test_mode stops with "timestep too small" on a clock edge at slow_cold,
+at fast_hot and in the first sample (179.5 us). In the other two samples
+the oscillation at node A was 12 mV to 17 mV peak when the comparator
+clock started and grew with a time constant near 180 us, so no count
+ended within the 400 us of the run (done stayed low). The cause of the
+stops is given in doc/design_notes.rst (Section 7.9).
+
+The planted faults are listed below with their state in run D.
+
+| Fault | Patch | Row it must fail | State |
+|---|---|---|---|
+| bias_startup_left_on | the start-up injector's gate on vss, schematic and layout | powerdown_current | not judged in run D, because its layout build clashed with another fault's in the kit's PCell library (mended since, Section 3.3); caught in earlier runs at 19.8 uA |
+| clk_ungated | the logic clock gate held open while en is low | powerdown_current | not caught: the powerdown run stops with "timestep too small" at 11.5 us; listed |
+| counter_off_by_one | the last counted edge one late, so nine periods are counted | counter_bench | caught (25 failures) |
+| bandpass_copy_ratio | B's z+ copy transistor at 14.4 um in place of 9.6 um, schematic and layout | q | caught (q 2.39 to 2.57 over the three corners) |
+
+The layout fault mirror_drain_open is in the do_ccii configuration
+(Section 3.2).
 
 ### 3.1 f0 on the schematic and the extracted core
 
-The resistor unit (312.3 um) centres f0 on the extracted core, so that
+The resistor unit (311.1 um) centres f0 on the extracted core, so that
 it lies as far inside 40 kHz at slow_cold as inside 60 kHz at fast_hot.
-The table compares the extracted core (run B) with the schematics of
+The table compares the extracted core (run D) with the schematics of
 every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at
-commit c1f11e4, whose circuits are those of run B).
+commit a543999, whose circuits are those of run D), and gives the error
+model's prediction from the same run.
 
 | Figure | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| f0 (kHz) | extracted | 48.61 | 40.31 | 59.50 |
-| f0 (kHz) | schematic | 48.65 | 40.34 | 59.57 |
-| q | extracted | 2.031 | 2.098 | 1.990 |
-| q | schematic | 2.033 | 2.098 | 1.993 |
+| f0 (kHz) | extracted | 48.61 | 40.32 | 59.51 |
+| f0 (kHz) | schematic | 48.66 | 40.34 | 59.57 |
+| f0 (kHz) | model | 48.79 | 40.50 | 59.68 |
+| q | extracted | 2.024 | 2.090 | 1.983 |
+| q | schematic | 2.026 | 2.091 | 1.986 |
+| q | model | 2.017 | 2.073 | 1.983 |
+| notch (dB) | extracted | 42.5 | 32.8 | 31.0 |
+| notch (dB) | model | 40.9 | 34.6 | 30.8 |
+
+### 3.3 Changes in this release
+
+- The notch at fast_hot was 28.9 dB. The error model traced most of it to
+  the current into the capacitance on x of L, which L's z+ copy to br
+  does not carry. A 0.25 pF MIM capacitor from node A into x of H now
+  draws the same current, and H copies it to br with the opposite sign.
+  The resistor unit went from 312.3 um to 311.1 um, because the capacitor
+  also loads node A (doc/design_notes.rst, Section 7.12).
+- test_sequencer ends a test whose oscillator never starts with count
+  1023 after 1024 cycles of the comparator clock. It counts a rising
+  comparator edge only after five low cycles (design review, case 16).
+- The layout scripts each run with a TMPDIR of their own. In run D two
+  planted faults rebuilt their layouts at once, and the kit's PCell
+  library, which writes a file of a fixed name under TMPDIR while it
+  loads, failed in one of them.
 
 ### 3.2 Block rows
 
@@ -177,12 +221,13 @@ below as drawn device area from the schematics, take about 0.14 mm2.
 
 | Passive | Devices | Area (um2) |
 |---|---|---|
-| R1 and R2 | 18 rppd units, 10 um by 312.3 um | 56214 |
+| R1 and R2 | 18 rppd units, 10 um by 311.1 um | 55998 |
 | C1 and C2 | 30 MIM units, 46.19 um square (3.2 pF) | 64005 |
+| Cancelling capacitor | one MIM unit, 12.9 um square (0.25 pF) | 166 |
 | Miller capacitors | 3.5 pF in do_ccii_s, 1 pF in each other conveyor | 4333 |
 | Miller nulling resistors | rppd, 1 um wide, 300 um and 3 times 200 um | 900 |
 | Bypass capacitors | vref 20 pF (two MIM), hold line, logic supply decap | 16051 |
-| Total | | 141503 |
+| Total | | 141453 |
 
 The script scripts/own_rules.py measures two of the kit's rules on every
 built GDS: every part of an N+ area outside an n-well within 20 um of a
@@ -206,17 +251,17 @@ range, which the sign-off corners hold together.
 | slow_cold_bcs | ss | bcs | 0 C | 1.08 V |
 
 `make crossings` runs each block's shortest bench at the four crossings.
-Its results are below. The runs of bp_ac, br_ac, ccii_char, bias_start
-and enable were made at commit 86cee23, those of supply at commit
-faac083 and those of loop at commit 48a2353 (`make -j4 crossings
-CROSSING_BENCHES=supply`, and the same with loop), after the logic's
-clock gate and the loop bench's nodesets were mended.
+Its results are below. bp_ac and br_ac were run again at commit a543999
+(`make -j4 crossings CROSSING_BENCHES="bp_ac br_ac"`), with the
+cancelling capacitor in place. The runs of ccii_char, bias_start and
+enable were made at commit 86cee23, those of supply at commit faac083
+and those of loop at commit 48a2353, before it was added.
 
 | Bench, figure | slow_cold_1v32 | fast_hot_1v08 | fast_hot_wcs | slow_cold_bcs |
 |---|---|---|---|---|
-| bp_ac, f0 (kHz) | 40.46 | 59.31 | 39.94 | 60.05 |
-| bp_ac, q | 2.042 | 2.015 | 1.976 | 2.118 |
-| br_ac, notch (dB) | 42.6 | 31.5 | 28.2 | 33.7 |
+| bp_ac, f0 (kHz) | 40.47 | 59.31 | 39.94 | 60.05 |
+| bp_ac, q | 2.035 | 2.009 | 1.970 | 2.111 |
+| br_ac, notch (dB) | 55.1 | 34.5 | 30.1 | 30.8 |
 | loop, phase margin (deg) | 69.5 | 62.7 | 69.4 | 62.8 |
 | supply (uA) | stops at 11.0 us | 111.5 | 95.5 | 80.4 |
 | bias_start, start-up (us) | 5.00 | 4.34 | 3.65 | 4.22 |
@@ -226,13 +271,21 @@ clock gate and the loop bench's nodesets were mended.
 f0 leaves the 40 kHz to 60 kHz window at the two crossings of transistors
 against passives, by 0.15% and 0.08%, as the design review expected: the
 passive spread there exceeds the window, and no centring meets both
-without trim. The notch at fast_hot_wcs misses 30 dB, and the supply
-bench stops on a clock edge at slow_cold_1v32. These are listed.
+without trim. The notch holds 30 dB at every crossing, with 30.1 dB at
+fast_hot_wcs. The supply bench stops on a clock edge at slow_cold_1v32.
+These are listed.
 
 All figures of this section come from the extracted drawn cells with the
 other blocks as schematics. `make width` runs bp_ac with the rppd units 30 nm narrower at slow_cold
-and 30 nm wider at fast_hot: f0 is 40.20 kHz and 59.68 kHz (q 2.096 and
-1.991), both inside the window (commit e970c13).
+and 30 nm wider at fast_hot: f0 is 40.20 kHz and 59.68 kHz (q 2.089 and
+1.984), both inside the window (commit a543999).
+
+`make responses` writes the four output responses at the three corners
+for the datasheet's plots (commit a543999). `make model-temperature`
+runs the error model and the filter from 0 C to 70 C at tt (commit
+864e6f3, before the cancelling capacitor): f0 falls from 48.88 kHz to
+48.13 kHz and Q from 2.042 to 2.016 on the filter, and the model follows
+within 0.37%.
 
 `make tracking` sweeps y over vref plus or minus 0.15 V with R1 on x of
 L and R2 on x of B, at slow_cold and the crossings (commit c1f11e4).
@@ -258,7 +311,11 @@ the logic build) run with:
 
 `CORNER=slow_cold make filter` runs another corner. `make signoff` runs the
 whole sign-off of the macro, as CI does with every configuration.
-`make pictures` remakes the layout pictures after a layout change.
+`make counter` runs the counter's self-checking bench and reset test,
+`make counter-flow` the OpenROAD flow of the counter. `make pictures`
+remakes the layout pictures after a layout change, and doc/plots.py the
+datasheet's plots from the runs named there (it needs matplotlib, which
+CI does not install).
 
 ## 7 Tools
 
@@ -271,8 +328,10 @@ $PDK_ROOT:
 | ngspice 45 | every bench, with the kit's OSDI models |
 | KLayout | the layout scripts and their pictures, with the kit's PCells |
 | Verilator | the test sequencer co-simulated in ngspice (d_cosim, built by vlnggen) |
+| Icarus Verilog | the counter's self-checking bench and its reset test |
 | Yosys | the test sequencer synthesised to the kit's standard cells for the supply and powerdown benches |
-| Python 3 with NumPy and pytest | the measurement scripts, the own rule script and their tests |
+| OpenROAD-flow-scripts ($FLOW_HOME) | the counter placed and routed on the kit's standard cells, with slack at the slow and fast corners |
+| Python 3 with NumPy and pytest | the error model, the measurement scripts, the own rule script and their tests |
 
 signoff prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
@@ -284,37 +343,40 @@ and clk_ungated was not (listed).
 
 ## 8 CPU time
 
-The CPU time of each bench in run B is given below in minutes, as the
-time from the start of each ngspice run to its last output. Each run is
-single-threaded, and eight runs shared eight cores. The runs of test_mode at tt and on the three samples were stopped by
-signoff's 15-minute time-out in this run, and it is now 30 minutes. The
-sum is about 132 minutes with those four at 15 minutes each, above the
-120-minute budget of the whole run. A test_mode run at tt takes 10 to 14 minutes to done
-(`signoff sim signoff/biquad.toml test_mode --corner tt` at commit
-e3bc797: count 165, 0.26% from the band-pass f0, node A peak 58 mV
-during the count, done at 363.5 us, 13.9 minutes while other runs shared
-the cores).
+The CPU time of each bench in run D is given below in minutes, as the
+time from the start of each ngspice run or command to its last output.
+Each run is single-threaded, and up to eleven runs shared eight cores
+(run D with eight, and other runs beside it), so the figures are upper
+bounds. The sum is about 178 minutes, above the 120-minute budget of
+the whole run. The test_mode runs take 85 minutes of it: the runs at
+slow_cold, at fast_hot and in the first sample stop early, and the other
+two samples run the whole 400 us without a count.
 
 | Bench | tt | slow_cold | fast_hot | samples |
 |---|---|---|---|---|
-| bp_ac | 0.35 | 0.34 | 0.18 | 0.21 to 0.25 each (10 at tt) |
-| br_ac | 0.50 | 0.65 | 0.35 | 0.27 to 0.36 each (10 at tt), 0.42 to 0.58 each (10 at slow_cold) |
-| filter_tran | 3.04 | 3.95 | 2.76 | |
-| test_mode | 15 (time-out) | 10.29 (stopped) | 7.20 (stopped) | 15 each (3 at tt, time-out) |
-| enable | 1.11 | 1.30 | 0.92 | 1.09 to 1.26 each (4 at slow_cold) |
-| enable_tone | 1.80 | 2.00 | 1.66 | |
-| supply | 5.99 | | | |
-| powerdown | | | 4.38 | |
-| loop | 0.66 | 2.36 | 0.79 | |
-| bias_start | 1.50 | 1.43 | 1.38 | |
+| bp_ac | 0.25 | 0.33 | 0.18 | 0.35 to 1.40 each (10 at tt) |
+| br_ac | 0.43 | 0.61 | 0.29 | 0.43 to 0.66 each (10 at tt), 0.62 to 0.89 each (10 at slow_cold) |
+| filter_tran | 4.30 | 5.05 | 3.69 | |
+| test_mode | 21.73 | 10.38 (stopped) | 9.45 (stopped) | 9.89 (stopped), 24.51, 25.43 (3 at tt) |
+| enable | 1.39 | 1.40 | 1.29 | 1.42 to 1.90 each (4 at slow_cold) |
+| enable_tone | 2.56 | 2.89 | 2.65 | |
+| supply | 9.08 | | | |
+| powerdown | | | 4.06 | |
+| loop | 0.58 | 0.68 | 0.60 | |
+| bias_start | 1.71 | 1.61 | 2.18 | |
+| model | 1.18 | 1.22 | 0.90 | |
+| counter_sim | 0.01 | | | |
+| counter_flow | 1.95 | | | |
 
 ## 9 What was not run
 
-- The error model, the counter's self-checking bench and flow, the
-  planted faults in the model and the logic, and the datasheet are not
-  built. Their rows and parts are listed in signoff/pending.
 - test_mode does not reach done at slow_cold, fast_hot and the three
-  mismatch samples (section 3).
+  mismatch samples (Section 3), so test_frequency is measured at tt only.
+- The stretch row dynamic_range is missed (44.8 dB to 48.3 dB against
+  56 dB, noise from f0/10 to 10 f0), and no design change was made for
+  it.
+- The model gives no THD; THD is measured on transistors only, at one
+  input level (filter_tran).
 - The top level, the passives and the blocks other than the conveyors,
   bias_gen and test_switch are not drawn.
 - The whole macro was not run from a supply ramp. The precharge was run on
