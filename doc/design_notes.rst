@@ -452,6 +452,15 @@ Gear, reltol at 1e-4 and KLU each moved the stop to another clock edge or
 another corner, and none ran to done at all three corners of the
 reduced deck. test_frequency stays open at slow_cold and fast_hot (runs
 of 2026-12-25 in a scratch folder, not kept).
+
+In run D two of the three tt samples ran the whole 400 us without a
+count: node A was 12 mV to 17 mV peak when the comparator clock started
+and grew with a time constant near 180 us, against the 50 us of the
+plan, so the comparator's offset hid it. With the negative-damping leg's
+tail at 0.385 uA in place of 0.23 uA, node A reached 52 mV by 150 us and
+one sample counted (0.47%), but the nominal run and the other two
+samples stopped with "timestep too small", and in the counted sample
+node A reached 230 mV. The change was not kept.
 The run first stopped when done crossed half the supply, which left
 done at 0.61 V, below the count script's logic level. It now stops at
 0.9 of the supply.

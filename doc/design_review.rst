@@ -10,7 +10,7 @@ Each finding below is a failing case of the first plan, with its
 severity, the fix now in the design and the test or run that covers it.
 The result column gives the state of this release, with the conveyors,
 bias_gen and test_switch extracted. Figures at the three corners come
-from the whole sign-off run named in the README's results table (run B).
+from the whole sign-off run named in the README's results table (run D).
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +29,11 @@ from the whole sign-off run named in the README's results table (run B).
      - cascoded z stages, one residual budget for losses and phase,
        equal stage counts on the copy paths
      - br_ac at every corner (prints gA and gB), notch_mismatch
-     - 36.2 dB at tt, 36.7 dB at slow_cold and 28.9 dB at fast_hot (missed, listed); notch_mismatch 34.1 dB to 47.5 dB. gA and gB are 5.0 nS to 11.0 nS and 7.0 nS to
-       21.6 nS. The conveyor's z+ conductance and alpha phase miss their
-       own budgets and stay open.
+     - 42.5 dB at tt, 32.8 dB at slow_cold and 31.0 dB at fast_hot with
+       the cancelling capacitor from node A into x of H (run D);
+       notch_mismatch 38.3 dB to 48.3 dB. gA and gB are 5.0 nS to 11.0 nS
+       and 7.0 nS to 21.6 nS. The conveyor's z+ conductance and alpha
+       phase miss their own budgets and stay open.
    * - 2
      - With en low sum floats, and its step at enable discharges the
        100 nF input capacitor through 1 MOhm (100 ms).
@@ -39,8 +41,9 @@ from the whole sign-off run named in the README's results table (run B).
      - vref_keeper holds sum, A and B at vref while en is low
      - enable at every corner from the en-low operating point, final
        values from an en-high one; keeper_powerup outside CI
-     - met: 32 us at tt, 53 us at slow_cold, 12 us at fast_hot; V(sum)
-       with en low is within 8 mV of its en-high value at every corner.
+     - met: 32.1 us at tt, 51.0 us at slow_cold, 21.5 us at fast_hot;
+       V(sum) with en low is within 14 mV of its en-high value at every
+       corner.
        The power-up run is in section 2, case 2.
    * - 3
      - Logic leakage and an ungated clock exceed 200 nA at fast_hot, and
@@ -125,7 +128,8 @@ shortest simulation that shows it.
        body capacitance at its body terminal
      - held: 18.4 dB with every body at vss. Fixed by placing the units
        nearest each x end over an n-well on the node that the conveyor
-       follows; 46.6 dB at tt now, and notch at every corner in CI.
+       follows; 42.5 dB at tt now (run D), and notch at every corner in
+       CI.
    * - 2
      - After power-up with en low, the keeper cannot charge the empty
        100 nF input capacitor, so the first enable misses 150 us.
@@ -189,10 +193,11 @@ simulated from their extraction.
      - CPU of each run, whole run under 120 CPU minutes
      - Settle and ring shortened by design (SETTLE 60, RING 100 clock
        cycles, growth set by the negative-damping leg), the comparator
-       clocked only while the oscillation is sampled, xtrtol 1. A run at tt takes 10 to
-       14 minutes to done, against 25 before. The whole run took about
-       132 CPU minutes with four test_mode runs stopped by the time-out;
-       listed. The CPU of each bench is in the README.
+       clocked only while the oscillation is sampled, xtrtol 1. A run at
+       tt takes 14 to 22 minutes to done, against 25 before. The whole run
+       D took about 178 CPU minutes, 85 of them in test_mode runs that
+       stop early or find no count; listed. The CPU of each bench is in
+       the README.
    * - 11
      - L's x stage sank at most 2.7 uA at slow_cold, and y-to-x
        tracking with R1 on x was 15.7% off at vref - 0.15 V.
@@ -241,11 +246,13 @@ simulated from their extraction.
        beta, x impedance and z conductances of every conveyor under
        stable names). bp_ac rejects the low-pass output at 500 kHz by
        18.1 dB at tt, 15.8 dB at slow_cold and 20.2 dB at fast_hot, still
-       about 22 dB short of the ideal. On the extracted core the notch is
-       36.2 dB at tt and 36.7 dB at slow_cold, but 28.9 dB at fast_hot,
-       and notch_mismatch_slow_cold gives 29.7 dB to 41.7 dB with one
-       sample of ten under 30 dB. Both misses are listed with their
-       attempts.
+       about 22 dB short of the ideal. The error model traced the notch
+       residual at fast_hot to the uncopied x current of L, and a 0.25 pF
+       capacitor from node A into x of H cancels it at br. On the
+       extracted core the notch is 42.5 dB at tt, 32.8 dB at slow_cold and
+       31.0 dB at fast_hot (run D), and notch_mismatch_slow_cold gives
+       27.7 dB to 35.8 dB with one sample of ten under 30 dB, which stays
+       listed with its attempts.
    * - 16
      - A test whose oscillator never started left done low for ever,
        and one extra comparator edge a period halved the count.
