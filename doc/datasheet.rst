@@ -395,14 +395,15 @@ until done, the count is zero.
 =======================
 
 With en low every current source, the bias and the logic header are
-off, clk is gated at the pin, every output carries no current, and
+off, clk is gated at the pin, the outputs carry only leakage, and
 vref_keeper holds sum, node A and node B at vref from a follower of a
 few nA, so that the input coupling capacitor keeps its charge. After
 en rises the bias starts in about 3 us to 5 us and the output quiescent
 currents settle within 1% in the time given in Section 4. After the
 first supply-up the macro needs about 0.4 s before its first enable,
 while the precharge charges the input coupling capacitor through the
-electrode's 1 MOhm.
+electrode's 1 MOhm (vref_keeper alone, `make powerup` on 2026-12-24;
+the whole macro was not run from a supply ramp).
 
 The figures of this section come from run D: enable settling 32.1 us,
 51.0 us and 21.5 us, and 65.0 us, 88.0 us and 50.8 us when a 1 uA, 5 kHz
