@@ -337,8 +337,9 @@ raised the notch to 33.7 dB but left too little phase margin at
 fast_hot. The summer now has 3.5 pF with a 78 kOhm nulling resistor,
 which gives about 70 degrees at fast_hot. With the conveyors extracted
 the notch at slow_cold is 36.7 dB, and 29.7 dB to 41.7 dB over ten
-mismatch samples (run B of the README, commit 60182bc, slow_cold). At
-fast_hot it is 28.9 dB in the same run, which stays open.
+mismatch samples (run B, the whole sign-off run at commit 60182bc,
+slow_cold). At fast_hot it was 28.9 dB in the same run (Section 7.12
+gives the repair).
 
 7.3 vref divider in power-down
 ------------------------------

@@ -136,7 +136,7 @@ The planted faults are listed below with their state in run D.
 
 | Fault | Patch | Row it must fail | State |
 |---|---|---|---|
-| bias_startup_left_on | the start-up injector's gate on vss, schematic and layout | powerdown_current | not judged in run D, because its layout build clashed with another fault's in the kit's PCell library (mended since, Section 3.3); caught in earlier runs at 19.8 uA |
+| bias_startup_left_on | the start-up injector's gate on vss, schematic and layout | powerdown_current | not judged in run D, because its layout build clashed with another fault's in the kit's PCell library (mended since, Section 3.3); caught at 19.8 uA in the CI run of Section 7 |
 | clk_ungated | the logic clock gate held open while en is low | powerdown_current | not caught: the powerdown run stops with "timestep too small" at 11.5 us; listed |
 | counter_off_by_one | the last counted edge one late, so nine periods are counted | counter_bench | caught (25 failures) |
 | bandpass_copy_ratio | B's z+ copy transistor at 14.4 um in place of 9.6 um, schematic and layout | q | caught (q 2.39 to 2.57 over the three corners) |
@@ -336,10 +336,13 @@ $PDK_ROOT:
 signoff prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in signoff/pending, which CI prints. In the CI run on a clean clone at
-commit b1e1818 the macro's configuration ended in SIGNOFF OPEN (1540 s of
-wall time), do_ccii in SIGNOFF OPEN, and bias_gen and test_switch in
-SIGNOFF PASS. The planted fault bias_startup_left_on was caught there,
-and clk_ungated was not (listed).
+commit 5b7d9ba (.ci/run, exit 0) the macro's configuration ended in
+SIGNOFF OPEN (1982 s of wall time), do_ccii in SIGNOFF OPEN, and bias_gen
+and test_switch in SIGNOFF PASS. Every figure of the macro equalled run
+D's. The planted faults bias_startup_left_on (19.8 uA),
+counter_off_by_one and bandpass_copy_ratio were caught there, and
+clk_ungated was not (listed). The commits after 5b7d9ba change only
+documents.
 
 ## 8 CPU time
 
@@ -348,7 +351,8 @@ time from the start of each ngspice run or command to its last output.
 Each run is single-threaded, and up to eleven runs shared eight cores
 (run D with eight, and other runs beside it), so the figures are upper
 bounds. The sum is about 178 minutes, above the 120-minute budget of
-the whole run. The test_mode runs take 85 minutes of it: the runs at
+the whole run. In the CI run of Section 7, with eight runs on eight
+cores, the same sum was about 142 minutes, 80 of them in test_mode. The test_mode runs take 85 minutes of it: the runs at
 slow_cold, at fast_hot and in the first sample stop early, and the other
 two samples run the whole 400 us without a count.
 
