@@ -183,8 +183,9 @@ model's prediction from the same run.
 ### 3.2 Block rows
 
 Each drawn cell has a configuration of its own with one row on the block
-alone, run whole on 2026-12-25 at commit 60182bc. Every figure in this
-table comes from the cell's extraction.
+alone, run whole on 2026-12-25 at commit 60182bc and again in the CI run
+of Section 7 (commit 5b7d9ba) with the same worst and extreme figures.
+Every figure in this table comes from the cell's extraction.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot | Verdict |
 |---|---|---|---|---|---|---|
