@@ -500,8 +500,10 @@ from 28.6 dB to 45.8 dB. H's x is a low-impedance node at vref, so a
 capacitor from node A into x of H draws the same kind of current and H
 copies it to br with the opposite sign. The capacitor's value trades
 slow_cold against fast_hot, since the residual left by the other
-conveyors changes sign between them (br_ac, signoff sim at 2026-12-25
-on the extracted core).
+conveyors changes sign between them (br_ac, signoff sim on 2026-12-25
+in a scratch branch from commit 27f044e, with the resistor unit at
+310.1 um, 311.0 um and 312.0 um for the three values, extracted
+conveyors, bias_gen and test_switch).
 
 .. list-table::
    :header-rows: 1

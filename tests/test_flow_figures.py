@@ -146,22 +146,16 @@ def test_report_without_paths_fails():
         figures.worst_slack("No paths found.\n")
 
 
-def test_slack_without_number_fails():
-    text = case_text("setup_slow.rpt").replace("298.8951   slack (MET)", "INF   slack (MET)")
+@pytest.mark.parametrize("case, old, new", [
+    ("setup_slow.rpt", "298.8951   slack (MET)", "INF   slack (MET)"),
+    ("hold_fast.rpt", "0.1176   slack (MET)", "0.1176   slack (VIOLATED)"),
+    ("setup_slow.rpt", "298.9035   slack (MET)", ""),
+], ids=["slack without a number", "slack against its verdict", "path without slack"])
+def test_garbled_slack_report_fails(case, old, new):
+    text = case_text(case)
+    assert old in text
     with pytest.raises(figures.ReportError):
-        figures.worst_slack(text)
-
-
-def test_slack_against_its_verdict_fails():
-    text = case_text("hold_fast.rpt").replace("0.1176   slack (MET)", "0.1176   slack (VIOLATED)")
-    with pytest.raises(figures.ReportError):
-        figures.worst_slack(text)
-
-
-def test_path_without_slack_fails():
-    text = case_text("setup_slow.rpt").replace("298.9035   slack (MET)", "")
-    with pytest.raises(figures.ReportError):
-        figures.worst_slack(text)
+        figures.worst_slack(text.replace(old, new))
 
 
 def test_unfinished_routing_fails():

@@ -21,16 +21,7 @@ module test_sequencer_reset_tb;
     integer    unknown;
     integer    checks;
 
-    test_sequencer dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .test       (test),
-        .cmp        (cmp),
-        .loop_close (loop_close),
-        .cmp_clk_en (cmp_clk_en),
-        .count      (count),
-        .done       (done)
-    );
+    test_sequencer dut (.*);
 
     // ---------------------------------------------------------------
     // Clock and comparator

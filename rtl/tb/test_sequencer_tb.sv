@@ -31,16 +31,7 @@ module test_sequencer_tb;
     wire [9:0] count;
     wire       done;
 
-    test_sequencer dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .test       (test),
-        .cmp        (cmp),
-        .loop_close (loop_close),
-        .cmp_clk_en (cmp_clk_en),
-        .count      (count),
-        .done       (done)
-    );
+    test_sequencer dut (.*);
 
     // rising edges at whole microseconds
     initial clk = 1'b1;

@@ -284,7 +284,8 @@ and 30 nm wider at fast_hot: f0 is 40.20 kHz and 59.68 kHz (q 2.089 and
 `make responses` writes the four output responses at the three corners
 for the datasheet's plots (commit a543999). `make model-temperature`
 runs the error model and the filter from 0 C to 70 C at tt (commit
-864e6f3, before the cancelling capacitor): f0 falls from 48.88 kHz to
+864e6f3, before the cancelling capacitor, conveyors, bias_gen and
+test_switch extracted): f0 falls from 48.88 kHz to
 48.13 kHz and Q from 2.042 to 2.016 on the filter, and the model follows
 within 0.37%.
 
