@@ -184,7 +184,7 @@ model's prediction from the same run.
 
 Each drawn cell has a configuration of its own with one row on the block
 alone, run whole on 2026-12-25 at commit 60182bc and again in the CI run
-of Section 7 (commit 5b7d9ba) with the same worst and extreme figures.
+of Section 7 (commit cc90d9e) with the same worst and extreme figures.
 Every figure in this table comes from the cell's extraction.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot | Verdict |
@@ -338,13 +338,14 @@ $PDK_ROOT:
 signoff prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in signoff/pending, which CI prints. In the CI run on a clean clone at
-commit 5b7d9ba (.ci/run, exit 0) the macro's configuration ended in
-SIGNOFF OPEN (1982 s of wall time), do_ccii in SIGNOFF OPEN, and bias_gen
-and test_switch in SIGNOFF PASS. Every figure of the macro equalled run
-D's. The planted faults bias_startup_left_on (19.8 uA),
-counter_off_by_one and bandpass_copy_ratio were caught there, and
-clk_ungated was not (listed). The commits after 5b7d9ba change only
-documents.
+commit cc90d9e (.ci/run, exit 0) the macro's configuration ended in
+SIGNOFF OPEN (1715 s of wall time), do_ccii in SIGNOFF OPEN, and bias_gen
+and test_switch in SIGNOFF PASS. Every figure of the macro's table
+equalled run D's, as in an earlier CI run at commit 5b7d9ba. The planted
+faults bias_startup_left_on (19.8 uA), counter_off_by_one (25 failures)
+and bandpass_copy_ratio (q 2.57 at slow_cold) were caught there, and
+clk_ungated was not (listed). The commit after cc90d9e changes only
+documents and the wording of the open items.
 
 ## 8 CPU time
 
@@ -353,8 +354,10 @@ time from the start of each ngspice run or command to its last output.
 Each run is single-threaded, and up to eleven runs shared eight cores
 (run D with eight, and other runs beside it), so the figures are upper
 bounds. The sum is about 178 minutes, above the 120-minute budget of
-the whole run. In the CI run of Section 7, with eight runs on eight
-cores, the same sum was about 142 minutes, 80 of them in test_mode. The test_mode runs take 85 minutes of it: the runs at
+the whole run. In the CI run of Section 7 at commit cc90d9e, with eight
+runs on eight cores and nothing beside them, the same sum was about
+121 minutes, 68 of them in test_mode (about 142 in the CI run at commit
+5b7d9ba). The test_mode runs take 85 minutes of it: the runs at
 slow_cold, at fast_hot and in the first sample stop early, and the other
 two samples run the whole 400 us without a count.
 
