@@ -31,10 +31,10 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
 .control
 save i(vdd)
-tran 10n 20u 0 50n
+tran 10n 15u 0 50n
 
-* 10 clock periods after the reset delay has run out (6.6 us at most)
-meas tran supply_avg avg i(vdd) from=10u to=20u
+* 5 clock periods after the reset delay has run out (6.6 us at most)
+meas tran supply_avg avg i(vdd) from=10u to=15u
 let idd_ua = -supply_avg*1e6
 echo "idd_ua = $&idd_ua"
 .endc

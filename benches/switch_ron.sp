@@ -14,7 +14,7 @@ Cen    en   0  1p
 Vloop  loops 0 {vdd}
 Rloop  loops loop 200
 Cloop  loop 0  1p
-Xsw    b7 bp sum nodeb vref loop en vbn vdd 0 test_switch
+Xsw    b7 bp sum nodeb vref loop close en vbn vdd 0 test_switch
 
 * vref and the loop nodes at the divider's 7/15 of the supply
 Vref   vref  0 {vdd*7/15}

@@ -11,8 +11,8 @@ test_mode: f0 read from the test count against the small-signal f0
 * Supply, inputs and loads
 * ---------------------------------------------------------------
 Vdd   vdd    0 {vdd}
-* test is set before en rises at 5 us
-Ven   en_s   0 pwl(0 0 5u 0 5.005u {vdd} 1 {vdd})
+* test is set before en rises at 1 us
+Ven   en_s   0 pwl(0 0 1u 0 1.005u {vdd} 1 {vdd})
 Xen   en_s   en digital_pin
 Vtest test_s 0 0
 Xtest test_s test digital_pin
@@ -42,7 +42,7 @@ let supply = @vdd[dc]
 * ---------------------------------------------------------------
 * Normal-mode f0, test low and en high
 * ---------------------------------------------------------------
-alter @ven[pwl] = [ 0 $&supply 5u $&supply 5.005u $&supply 1 $&supply ]
+alter @ven[pwl] = [ 0 $&supply 1u $&supply 1.005u $&supply 1 $&supply ]
 ac dec 1000 10k 200k
 let gain_db = db(i(v.xload_bp.vsense))
 meas ac peak_db max gain_db
@@ -57,7 +57,7 @@ echo "ac_f0_khz = $&f0_khz"
 * ---------------------------------------------------------------
 * Test sequence from the en-low operating point
 * ---------------------------------------------------------------
-alter @ven[pwl] = [ 0 0 5u 0 5.005u $&supply 1 $&supply ]
+alter @ven[pwl] = [ 0 0 1u 0 1.005u $&supply 1 $&supply ]
 alter @vtest[dc] = $&supply
 * The count needs only a few parts in 1e4 of the period, and every
 * clock edge costs steps, so reltol is 1e-3. abstol is below the
@@ -68,7 +68,7 @@ alter @vtest[dc] = $&supply
 set xtrtol=1
 let done_high = 0.9*supply
 stop when v(done) > $&done_high
-tran 20n 400u 0 50n
+tran 20n 500u 0 100n
 wrdata test_wave.dat v(xdut.nodea) v(xdut.vref) v(done)
 
 * ---------------------------------------------------------------

@@ -21,10 +21,8 @@ Xsequencer clkg rst_n test cmp loop_close cmp_clk_en
 + count_in0 count_in1 count_in2 count_in3 count_in4 count_in5 count_in6 count_in7 count_in8 count_in9 done_in
 + vddl vss test_sequencer
 
-* comparator clock gate
-Xcmpgate clkg cmp_clk_en cmp_clk vddl vss cmp_clock_gate
-
-Xcomparator cmp_clk nodea vref cmp vddl vss strongarm
+* test comparator, on while the sequencer counts (cmp_clk_en)
+Xcomparator cmp_clk_en nodea vref cmp vbn vddl vss test_comparator
 
 * ---------------------------------------------------------------
 * Bias and references
@@ -54,7 +52,7 @@ Xhighpass         vref  hx   hx   br    hp    hp
 XCn nodea hx cap_cmim w=12.9u l=12.9u
 
 * test loop changeover and negative-damping leg
-Xtest b7 bp iin nodeb vref loop_close en_a vbn vdd vss test_switch
+Xtest b7 bp iin nodeb vref loop_close close en_a vbn vdd vss test_switch
 
 * ---------------------------------------------------------------
 * Output quiescent currents
@@ -118,7 +116,11 @@ XC1_6  nodea vss cap_cmim w=cunit l=cunit
 XC1_7  nodea vss cap_cmim w=cunit l=cunit
 XC1_8  nodea vss cap_cmim w=cunit l=cunit
 XC1_9  nodea vss cap_cmim w=cunit l=cunit
-XC1_10 nodea vss cap_cmim w=cunit l=cunit
+* The tenth unit is split. Its 1.2 pF part sits on the loop-close line,
+* which is held at vss outside test mode, so that closing the loop steps
+* node A by about 40 mV and the oscillation starts from there.
+XC1_10 nodea vss   cap_cmim w=36.50u l=36.50u
+XC1_k  nodea close cap_cmim w=28.28u l=28.28u
 
 XC2_1  nodeb vss cap_cmim w=cunit l=cunit
 XC2_2  nodeb vss cap_cmim w=cunit l=cunit

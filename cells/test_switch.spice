@@ -2,7 +2,7 @@
 * test_switch.spice  test loop changeover and negative-damping leg
 * ---------------------------------------------------------------
 
-.subckt test_switch b7 bp sum nodeb vref loop en vbn vdd vss
+.subckt test_switch b7 bp sum nodeb vref loop close en vbn vdd vss
 
 * ---------------------------------------------------------------
 * Loop control

@@ -36,7 +36,7 @@ R1 and R2 are 51 kOhm and 102 kOhm.
    bp lp hp br <+-- iq_source at each pin (quiescent current)              |
                 |                                                          |
    en  ---------+-> logic_supply: enables, hv header, clk gate, reset      |
-   clk ---------+-> test_sequencer (count[9:0], done) <- strongarm(node A) |
+   clk ---------+-> test_sequencer (count[9:0], done) <- comparator(A)    |
    test --------+-> test_switch: loop changeover, negative damping         |
                 |   bias_gen: beta multiplier, cascode lines               |
                 |   vref_keeper: vref, hold line, keepers, precharge       |
@@ -359,6 +359,12 @@ test loop open. The sequence below then runs on the 1 MHz clock, and the
 count is read once done is high. f0 is 1 MHz times eight over the
 count.
 
+When the loop closes, the loop-close line steps a 1.2 pF part of C1 and
+so moves node A by about 40 mV, and the oscillation grows from there.
+A continuous-time comparator compares node A with vref. It is powered
+only from the end of the ring step to done, and the sequencer samples
+its output through two flip-flops.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 20 50
@@ -370,12 +376,12 @@ count.
      - 60
      - filter settles in normal mode, loop open
    * - ring
-     - 100
+     - 20
      - 7/8 of B's z- current steered into sum; the residual damping and
        the negative-damping leg make the filter oscillate at its f0
    * - skip
      - two periods
-     - comparator clocked; its first two rising edges are not counted
+     - comparator on; its first two rising edges are not counted
    * - count
      - eight periods
      - clk cycles counted over eight comparator periods, about 165 at
@@ -387,7 +393,7 @@ count.
 A rising comparator edge counts only after the comparator output has
 been low for five clk cycles, so a second decision near a crossing is
 ignored. A test whose oscillation never reaches the comparator ends
-1024 cycles after the comparator clock starts, with count 1023 and done
+1024 cycles after the comparator is turned on, with count 1023 and done
 high. The tester reads 1023 as a failed test. Outside test mode, and
 until done, the count is zero.
 

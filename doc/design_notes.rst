@@ -572,3 +572,49 @@ The inputs have a minimum delay of 0 while the clock tree adds 0.15 ns
 to 0.35 ns of latency, so the flow puts a delay cell on test and rst_n
 to mend hold. Fill cells are placed after routing, so check_drc runs
 again on the final layout.
+
+7.16 Continuous-time test comparator
+------------------------------------
+
+The clocked comparator was the trigger of the test_mode stops of
+Section 7.9. Its latch and its clock gate switched on every clk edge,
+and the stop needed the comparator to have decided at least once. The
+oscillation crosses vref only twice in 20 us, so a clocked decision
+every microsecond was never needed. The StrongARM latch and its clock
+gate are replaced by test_comparator, a two-stage amplifier with a
+0.23 uA first stage and an output inverter, powered only while the
+sequencer counts. The sequencer already sampled cmp through two
+flip-flops, and its five-cycle low filter rejects chatter at a crossing,
+so the logic is unchanged apart from the comments. Nothing analog is
+clocked now, and no kickback reaches node A. With it, test_mode ran to
+done at tt, slow_cold and fast_hot (`signoff sim signoff/biquad.toml
+test_mode` on 2026-12-25, working copy of commit 4d5b0b3 with the new
+comparator): 0.24% at tt and 0.36% at fast_hot. At slow_cold the
+oscillation was still too small when the 400 us of the run ended, and
+in one tt sample node A sat 6.8 mV above vref, so the 2 mV to 15 mV
+oscillation around it reached the comparator only after 300 us.
+
+7.17 Start of the test oscillation
+----------------------------------
+
+The oscillation grew from the small kick of the changeover, with a time
+constant of 120 us to 200 us at tt and slow_cold instead of the 50 us of
+the plan. A stronger negative-damping leg is not the cure: the leg
+saturates at its tail current, so a larger tail raises the amplitude as
+much as the growth rate. With the tail at 0.46 uA node A reached 250 mV
+at tt and 310 mV at fast_hot, and the count was 2.0% and 6.0% off
+(`signoff sim` at tt and fast_hot, scratch copy, not kept).
+
+The oscillation now starts at a defined amplitude. The tenth C1 unit is
+split, and its 1.2 pF part has its lower plate on the loop-close line
+of test_switch, which is driven to vss outside test mode. When the loop
+closes, that line steps to vdd and node A moves by about 40 mV. Node A
+was then 84 mV, 143 mV and 227 mV peak during the count at slow_cold, tt
+and fast_hot (`signoff sim signoff/biquad.toml test_mode` at the three
+corners with three samples each, working copy of commit 4d5b0b3 with
+this release's circuit and a settle step of 60 cycles). Node A keeps the same
+capacitance, so f0 is unchanged. With the kick the ring step needs only
+20 clk cycles in place of 100. Node A lay within 2 mV of its final level
+about 35 us after en at tt and slow_cold, so the settle step went from
+60 to 40 cycles as well. Together they cut about a third of the
+simulated time of a test_mode run.

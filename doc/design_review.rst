@@ -175,29 +175,28 @@ simulated from their extraction.
        samples, because the inner node of the kit's clock-gate cell was
        held only by off devices.
      - test_mode at every corner and sample, run to done
-     - The kit's clock-gate cell is replaced by the project's own
-       cmp_clock_gate, in which every node is driven in both states of
-       its enable (which the sequencer changes on the falling clk edge);
-       the comparator latch and tail and the logic clock gate were
-       mended the same way. The operating point is free of NaN (set
-       ngdebug, fast_hot). test_mode runs to done at tt, but still stops
-       with "timestep too small" on a clk edge at slow_cold and
-       fast_hot. A reduced deck and a record of the Newton iterates show
-       that Newton diverges in the clock path and the comparator within
-       one 1.5 ns step, that PSP returns NaN only afterwards, and that
-       the NaN stays in the solution vector, so that every retry fails.
-       No design change tried held at all three corners (design notes,
-       7.9). test_frequency and test_frequency_mismatch stay listed.
+     - The kit's clock-gate cell was first replaced by a gate of the
+       project's own with every node driven, but the run still stopped
+       at slow_cold and fast_hot: Newton diverged across the clock path
+       and the clocked comparator within one 1.5 ns step, PSP then
+       returned NaN, and the NaN stayed in the solution vector (design
+       notes, 7.9). The clocked comparator and its clock gate are now
+       replaced by a continuous-time comparator that is powered only
+       during the count, so nothing analog is clocked (design notes,
+       7.16), and a 1.2 pF part of C1 on the loop-close line starts the
+       oscillation at about 40 mV (7.17). test_mode runs to done at
+       every corner and every sample; the figures are in the README.
    * - 10
      - One test_mode run took about 25 CPU minutes.
      - CPU of each run, whole run under 120 CPU minutes
-     - Settle and ring shortened by design (SETTLE 60, RING 100 clock
-       cycles, growth set by the negative-damping leg), the comparator
-       clocked only while the oscillation is sampled, xtrtol 1. A run at
-       tt takes 14 to 22 minutes to done, against 25 before. The whole run
-       D took about 178 CPU minutes, 85 of them in test_mode runs that
-       stop early or find no count; listed. The CPU of each bench is in
-       the README.
+     - The ring step is 20 clock cycles, because the loop-close step
+       starts the oscillation; settle stays at 60. A run takes 10 to 13
+       CPU minutes to done. The locked mismatch row runs three samples at
+       each corner, so twelve test_mode runs take most of the whole run,
+       which stays over 120 CPU minutes and is listed. xtrtol stays at
+       1: at 7 the run stopped at 6.3 us, and at 3 the run at tt had a
+       fifth fewer time points but took as long (12.6 against 11.8
+       minutes, both on a loaded machine).
    * - 11
      - L's x stage sank at most 2.7 uA at slow_cold, and y-to-x
        tracking with R1 on x was 15.7% off at vref - 0.15 V.

@@ -65,7 +65,7 @@ NMOS = [
     ("dummy",   "nmos", 2.0,  1.0,  "vss",   "vss",    "vss"),
 ]
 
-PORTS = ["b7", "bp", "sum", "nodeb", "vref", "loop", "en", "vbn", "vdd", "vss"]
+PORTS = ["b7", "bp", "sum", "nodeb", "vref", "loop", "close", "en", "vbn", "vdd", "vss"]
 
 # ---------------------------------------------------------------
 # Rows and channels

@@ -29,6 +29,10 @@ PASSIVE_PORTS = ("xl", "xb", "iin", "nodea", "nodeb", "hx", "vss")
 PASSIVE_GROUPS = ("XR1_", "XR2_", "XC1_", "XC2_", "XCn")
 LOADED_NODES = ("xl", "xb", "nodea", "nodeb")
 
+# The kick part of C1 has its lower plate on the loop-close line, which
+# test_switch holds at vss outside test mode.
+HELD_AT_VSS = ("close",)
+
 
 def passives(core_text):
     """R1, R2, C1 and C2 with the wire and well loads on their nodes and
@@ -42,7 +46,7 @@ def passives(core_text):
         if words[0].lower() == ".param" and re.match(r"(runit_l|cunit)\s*=", " ".join(words[1:])):
             kept.append(line)
         elif words[0].startswith(PASSIVE_GROUPS):
-            kept.append(line)
+            kept.append(" ".join("vss" if word in HELD_AT_VSS else word for word in words))
         elif words[0].startswith("XCw_") and words[1] in LOADED_NODES:
             kept.append(line)
     for group in PASSIVE_GROUPS + (".param",):

@@ -17,8 +17,8 @@ module test_sequencer (
     // ---------------------------------------------------------------
     // Sequence lengths
     // ---------------------------------------------------------------
-    localparam SETTLE_CYCLES = 60;
-    localparam RING_CYCLES   = 100;
+    localparam SETTLE_CYCLES = 40;
+    localparam RING_CYCLES   = 20;
     localparam SKIP_EDGES    = 2;
     localparam COUNT_EDGES   = 8;
 
@@ -116,10 +116,10 @@ module test_sequencer (
     end
 
     // ---------------------------------------------------------------
-    // Comparator clock enable
+    // Comparator enable
     // ---------------------------------------------------------------
-    // Changed while clk is low, so the static gate after it passes
-    // whole clock pulses only.
+    // The continuous-time comparator is powered only while the count
+    // runs. Its output reaches the count through cmp_meta and cmp_sync.
     always @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             gate_open <= 1'b0;

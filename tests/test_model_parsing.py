@@ -193,7 +193,9 @@ def test_passives_of_the_core():
     lines = text.splitlines()
     assert lines[0] == ".subckt passives xl xb iin nodea nodeb hx vss"
     count = {group: sum(line.startswith(group) for line in lines) for group in ("XR1_", "XR2_", "XC1_", "XC2_", "XCn")}
-    assert count == {"XR1_": 6, "XR2_": 12, "XC1_": 10, "XC2_": 20, "XCn": 1}
+    assert count == {"XR1_": 6, "XR2_": 12, "XC1_": 11, "XC2_": 20, "XCn": 1}
+    kick = [line for line in lines if line.startswith("XC1_k")]
+    assert kick and kick[0].split()[1:3] == ["nodea", "vss"]
     wires = sorted(line.split()[0] for line in lines if line.startswith("XCw_"))
     assert wires == ["XCw_nodea", "XCw_nodeb", "XCw_wella", "XCw_wellb", "XCw_xb", "XCw_xl"]
 
@@ -213,6 +215,17 @@ XCn nodea hx cap_cmim w=12.9u l=12.9u
 
 def test_passives_of_a_small_core():
     assert len(run.passives(CORE).splitlines()) == 2 + 8
+
+
+def test_kick_capacitor_lands_on_vss():
+    text = run.passives(CORE.replace("XC1_1 nodea vss", "XC1_1 nodea close"))
+    assert "XC1_1 nodea vss cap_cmim" in text
+    assert "close" not in text.split("\n", 1)[1]
+
+
+def test_capacitor_to_an_outside_node_raises():
+    with pytest.raises(ModelError, match="loop"):
+        run.passives(CORE.replace("XC1_1 nodea vss", "XC1_1 nodea loop"))
 
 
 def test_resistor_to_an_outside_node_raises():

@@ -12,7 +12,7 @@
 * test loop open. Nodes A and B and the summing node are held at
 * vref, bp and b7 at the mirror diode level.
 Xkeeper en enb kref ksum knodea knodeb vdd 0 vref_keeper
-Xtest   kb7 kbp ksum knodeb kref 0 en vbn_b vdd 0 test_switch
+Xtest   kb7 kbp ksum knodeb kref 0 kclose en vbn_b vdd 0 test_switch
 Vk_sum   ksum   0 {vref_level}
 Vk_nodea knodea 0 {vref_level} ac 0
 Vk_nodeb knodeb 0 {vref_level} ac 0

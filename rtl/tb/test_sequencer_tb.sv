@@ -10,8 +10,8 @@ module test_sequencer_tb;
     // ---------------------------------------------------------------
     localparam real CLOCK_NS      = 1000.0;
     localparam real NOMINAL_KHZ   = 48.6;
-    localparam integer SETTLE     = 60;
-    localparam integer RING       = 100;
+    localparam integer SETTLE     = 40;
+    localparam integer RING       = 20;
     localparam integer SKIP       = 2;
     localparam integer COUNTED    = 8;
     localparam integer SATURATION = 1023;
