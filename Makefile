@@ -108,7 +108,7 @@ crossings: $(CROSSING_RUNS)
 crossings-%: build extract
 	mkdir -p build/extra
 	set -o pipefail; for bench in $(CROSSING_BENCHES); do \
-	  post=; [ $$bench = enable ] && post="$(PYTHON) benches/post/settle.py"; \
+	  post=; [ $$bench = enable ] && post="$(PYTHON) benches/post/settle.py --sum"; \
 	  [ -f benches/post/$$bench.py ] && post="$(PYTHON) benches/post/$$bench.py"; \
 	  echo "== $$bench $*"; \
 	  scripts/run_extra.sh benches/$$bench.sp $* build/extra/crossings_$*/$$bench "$$post" || true; \

@@ -34,6 +34,11 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 * Long after supply-up it is clear, so the en-low state starts there.
 .nodeset v(xdut.xkeeper.busy)=0
 
+* The hold buffer's two gain stages run on picoamperes with en low, and
+* in some mismatch samples no en-low operating point converged without
+* a start for hold at the vref ratio.
+.nodeset v(xdut.xkeeper.hold)={7*vdd/15}
+
 * With en low the vref line and its keepers run on picoamperes at
 * slow_cold, which the default gmin of 1 pS per junction would swamp.
 * It also let no en-low operating point converge there.

@@ -34,6 +34,11 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 * Long after supply-up it is clear, so the en-low state starts there.
 .nodeset v(xdut.xkeeper.busy)=0
 
+* The hold buffer's two gain stages run on picoamperes with en low, and
+* in some mismatch samples no en-low operating point converged without
+* a start for hold at the vref ratio.
+.nodeset v(xdut.xkeeper.hold)={7*vdd/15}
+
 .control
 save i(v.xload_bp.vsense) v(xdut.nodea) v(xdut.vref) v(done)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)

@@ -34,27 +34,42 @@ XCRL  vref vss  cap_cmim w=84u l=84u
 XCRH  vdd  vref cap_cmim w=79u l=79u
 
 * ---------------------------------------------------------------
-* Hold buffer
+* Hold buffer, a replica of the summer's follower
 * ---------------------------------------------------------------
-* Unity-gain follower of vref on a separate line, so the electrode
-* current that reaches sum while en is low never lands on vref or its
-* bypass. Its tail equals the divider current, mirrored from the top
-* diode by a copy of it, and it never turns off. A third of it left
-* hold 19 mV high at slow_cold under the leakage of the held nodes. An
-* open-loop class-AB buffer was tried first and held 65 mV high,
-* because its n and p gate voltages do not cancel at picoamperes.
-XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+* A copy of the summer's y-to-x follower, closed onto hold with vref on
+* its y input: the same pair and load, and a pMOS driver near the
+* summer's driver-to-pair density ratio. It runs on about a thousandth
+* of the summer's current, so its devices sit nearer vdd than the
+* summer's and the two offsets agree only within a few mV. Its second
+* gain stage takes the pA leakage of the held nodes, which left the
+* single-stage follower 10 mV high at slow_cold. It runs only while en
+* is low.
+* bias, a third of the divider current from one finger of its top diode
+XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=4.17u l=0.5u as=1.42p ad=1.42p ps=9.02u pd=9.02u
+XMBS  nd    en   vss  vss  sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMND  nd    nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* long sink to curb the drain-induced current rise of this kit
+* tail at the bias current, long to curb the drain-induced rise
 XMHT  htail nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* large pair and long mirror for a few mV of offset in weak inversion.
-* The output-side device is twice as wide because the output pMOS, at
-* 0.4 V more drain voltage than its diode, carries about twice the
-* diode's current in this kit. Equal devices held hold 23 mV high.
-XMHP  hm    vref htail vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMHN  hold  hold htail vss sg13_lv_nmos w=8u l=4u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMHD  hm    hm   vdd  vdd  sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHO  hold  hm   vdd  vdd  sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pair and load as XM1 to XM4 of do_ccii_s
+XMH1  hd1   hold htail vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMH2  hg    vref htail vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMH3  hd1   hd1  vdd  vdd  sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMH4  hg    hd1  vdd  vdd  sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* driver in 9 um fingers as XMpx, at 8 times the pair current, which
+* puts it near the summer's driver-to-pair density ratio of 4
+XMHO  hold  hg   vdd  vdd  sg13_lv_pmos w=36u l=2u ng=4 as=12.24p ad=12.24p ps=72.68u pd=72.68u
+XMHS1 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHS2 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHS3 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHS4 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* driver off while en is high, long so that its leakage stays far
+* below the pair current at fast_hot
+XMHC  hg    enb  vdd  vdd  sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* 10 pF on the driver's gate, not a Miller capacitor. Without it the loop
+* had 32 deg of margin at fast_hot into the source's 1 MOhm, and a tone
+* at sum swung hg by 0.25 V, so the driver drew 166 nA on average. A
+* Miller capacitor would pass the tone to hg as well.
+XCHG  hg    vdd  cap_cmim w=81.6u l=81.6u
 XCHL  hold  vss  cap_cmim w=27u l=27u
 
 * ---------------------------------------------------------------

@@ -35,6 +35,19 @@ def approach(time, final, tau, start_error=0.5):
     return current
 
 
+def sum_record(time, held=0.515, enabled=0.505, tau=5e-6):
+    """V(sum) at the held level before enable, then an exponential to
+    the enabled level."""
+    after = np.clip(time - T_EN, 0, None)
+    return enabled + (held - enabled) * np.exp(-after / tau)
+
+
+def write_sum(folder, time, voltage):
+    with open(os.path.join(folder, "enable_sum.dat"), "w") as handle:
+        for t, value in zip(time, voltage):
+            handle.write(f" {t:.12e}  {value:.12e} \n")
+
+
 def write_case(folder, time, currents, finals=FINALS, t_en=T_EN):
     with open(os.path.join(folder, "enable_final.txt"), "w") as handle:
         handle.write(f"t_en = {t_en:.6e}\n")
@@ -46,10 +59,11 @@ def write_case(folder, time, currents, finals=FINALS, t_en=T_EN):
             for pin in settle.PINS:
                 fields += [f"{t:.12e}", f"{currents[pin][index]:.12e}"]
             handle.write(" " + "  ".join(fields) + " \n")
+    write_sum(folder, time, sum_record(time))
 
 
-def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
+def run(folder, *options):
+    result = subprocess.run([sys.executable, SCRIPT, *options, str(folder)], capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
         key, _, value = line.partition("=")
@@ -93,6 +107,38 @@ def test_residual_is_signed_percent():
     current = np.array([1.0, 1.0, 0.992]) * 1.6e-6
     assert settle.residual_pct(current, 1.6e-6) == pytest.approx(-0.8)
     assert settle.residual_pct(current * 1.01 / 0.992, 1.6e-6) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("held, enabled", [(0.515, 0.505), (0.505, 0.515)])
+def test_hold_step_is_held_minus_enabled_in_either_order(held, enabled):
+    time = grid()
+    voltage = sum_record(time, held, enabled)
+    assert settle.hold_step(time, voltage, T_EN) == pytest.approx(held - enabled, abs=1e-7)
+
+
+def test_hold_step_ignores_the_settling_after_enable():
+    time = grid()
+    voltage = sum_record(time, 0.512, 0.510, tau=2e-6)
+    voltage[(time > T_EN) & (time < 40e-6)] += 0.2
+    assert settle.hold_step(time, voltage, T_EN) == pytest.approx(0.002, abs=1e-7)
+
+
+def test_hold_step_is_printed_in_mv(tmp_path):
+    time = grid()
+    currents = {pin: approach(time, FINALS[pin], 5e-6) for pin in settle.PINS}
+    write_case(tmp_path, time, currents)
+    write_sum(tmp_path, time, sum_record(time, 0.5021, 0.5104))
+    code, figures = run(tmp_path, "--sum")
+    assert code == 0
+    assert figures["hold_step_mv"] == pytest.approx(-8.3, abs=0.01)
+
+
+def test_without_sum_option_the_record_is_not_needed(tmp_path):
+    good_case(tmp_path)
+    os.remove(tmp_path / "enable_sum.dat")
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert "hold_step_mv" not in figures
 
 
 # ---------------------------------------------------------------
@@ -165,3 +211,30 @@ def test_zero_final_fails(tmp_path):
     text = (tmp_path / "enable_final.txt").read_text().replace("final_lp = 3.700000e-06", "final_lp = 0")
     (tmp_path / "enable_final.txt").write_text(text)
     assert run(tmp_path)[0] != 0
+
+
+def test_missing_sum_record_fails(tmp_path):
+    good_case(tmp_path)
+    os.remove(tmp_path / "enable_sum.dat")
+    assert run(tmp_path, "--sum")[0] != 0
+
+
+def test_garbled_sum_row_fails(tmp_path):
+    good_case(tmp_path)
+    with open(tmp_path / "enable_sum.dat", "a") as handle:
+        handle.write(" 3.2e-4 0.51 0.51\n")
+    assert run(tmp_path, "--sum")[0] != 0
+
+
+def test_sum_record_without_held_level_fails(tmp_path):
+    good_case(tmp_path)
+    time = grid(400) + 2 * T_EN
+    write_sum(tmp_path, time, sum_record(time))
+    assert run(tmp_path, "--sum")[0] != 0
+
+
+def test_sum_record_ending_at_enable_fails(tmp_path):
+    good_case(tmp_path)
+    time = grid(400) * (T_EN + 5e-6) / T_END
+    write_sum(tmp_path, time, sum_record(time))
+    assert run(tmp_path, "--sum")[0] != 0

@@ -4,7 +4,10 @@
 # ---------------------------------------------------------------
 """Reads the four output currents that enable and enable_tone write
 after en rises, with their final values from an en-high operating
-point, and prints when each last left a 1% band and where it ends."""
+point, and prints when each last left a 1% band and where it ends.
+With --sum it also reads V(sum), which the enable bench writes, and
+prints the step of sum at enable from the held to the enabled level.
+enable_tone leaves it out, because its en rises at a tone peak."""
 
 import math
 import os
@@ -14,6 +17,7 @@ import numpy as np
 
 PINS = ("bp", "lp", "hp", "br")
 BAND = 0.01
+ENABLED_SPAN = 10e-6
 
 
 class MeasureError(Exception):
@@ -72,6 +76,50 @@ def read_currents(path):
     return time, {pin: data[:, 2 * index + 1] for index, pin in enumerate(PINS)}
 
 
+def read_sum(path):
+    """Time and V(sum) as ngspice's wrdata writes them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected 2")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            if not all(math.isfinite(value) for value in rows[-1]):
+                raise MeasureError(f"{path}:{number}: not finite")
+    if len(rows) < 16:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return data[:, 0], data[:, 1]
+
+
+# ---------------------------------------------------------------
+# Step of sum at enable
+# ---------------------------------------------------------------
+def hold_step(time, voltage, start):
+    """Held minus enabled V(sum). The held level is the last sample
+    before en rises, and the enabled level the mean over the last 10 us
+    of the run. The en-high operating point is not used, because vref
+    ends the run at slow_cold still a few mV from its en-high level."""
+    before = np.nonzero(time < start)[0]
+    if len(before) == 0:
+        raise MeasureError("no V(sum) sample before enable")
+    if time[-1] - ENABLED_SPAN <= start:
+        raise MeasureError("V(sum) record ends within 10 us of enable")
+    held = voltage[before[-1]]
+    enabled = np.mean(voltage[time >= time[-1] - ENABLED_SPAN])
+    return held - enabled
+
+
 # ---------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------
@@ -108,11 +156,16 @@ def residual_pct(current, final):
 # Command line
 # ---------------------------------------------------------------
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    with_sum = "--sum" in argv[1:]
+    arguments = [argument for argument in argv[1:] if argument != "--sum"]
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     names = ["t_en"] + [f"final_{pin}" for pin in PINS]
     try:
         values = read_values(os.path.join(folder, "enable_final.txt"), names)
         time, currents = read_currents(os.path.join(folder, "enable_currents.dat"))
+        if with_sum:
+            sum_time, sum_voltage = read_sum(os.path.join(folder, "enable_sum.dat"))
+            step = hold_step(sum_time, sum_voltage, values["t_en"])
         settles = {}
         residuals = {}
         for pin in PINS:
@@ -127,6 +180,8 @@ def main(argv):
         print(f"final_{pin}_ua = {values[f'final_{pin}'] * 1e6:.4f}")
         print(f"residual_{pin}_pct = {residuals[pin]:.4f}")
     print(f"settle_us = {max(settles.values()) * 1e6:.3f}")
+    if with_sum:
+        print(f"hold_step_mv = {step * 1e3:.3f}")
     return 0
 
 
