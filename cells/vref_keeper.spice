@@ -66,14 +66,16 @@ XMHS4 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=
 * the pair current at fast_hot. hold then drifts to the sinks' leakage
 * level (30 mV at fast_hot), where the nMOS keepers leak about 1 nA
 * from each of A and B. Parking hold on vref instead moved vref by
-* 20 mV. hold has no capacitor of its own, so that little charge is
-* shared with sum when en falls.
+* 20 mV.
 XMHC  hg    enb  vdd  vdd  sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * 10 pF on the driver's gate, not a Miller capacitor. Without it the loop
 * had 32 deg of margin at fast_hot into the source's 1 MOhm, and a tone
 * at sum swung hg by 0.25 V, so the driver drew 166 nA on average. A
 * Miller capacitor would pass the tone to hg as well.
 XCHG  hg    vdd  cap_cmim w=81.6u l=81.6u
+* Without a capacitor of its own on hold, keeper_powerup stalled with
+* timestep too small at fast_hot.
+XCHL  hold  vss  cap_cmim w=27u l=27u
 
 * ---------------------------------------------------------------
 * Keepers, closed while en is low
