@@ -38,17 +38,18 @@ XCRH  vdd  vref cap_cmim w=79u l=79u
 * ---------------------------------------------------------------
 * A copy of the summer's y-to-x follower, closed onto hold with vref on
 * its y input: the same pair and load, and a pMOS driver near the
-* summer's driver-to-pair density ratio. It runs on about a thousandth
-* of the summer's current, so its devices sit nearer vdd than the
-* summer's and the two offsets agree only within a few mV. Its second
-* gain stage takes the pA leakage of the held nodes, which left the
-* single-stage follower 10 mV high at slow_cold. It runs only while en
+* summer's driver-to-pair density ratio. It runs on 1/200 (fast_hot) to
+* 1/60000 (slow_cold) of the summer's current, so its devices sit nearer
+* vdd than the summer's and the two offsets agree only within a few mV.
+* Its second gain stage takes the pA leakage of the held nodes. The
+* single-stage follower before it sat 10 mV high at slow_cold, where
+* that leakage was a third of its tail current. It runs only while en
 * is low.
 * bias, a third of the divider current from one finger of its top diode
 XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=4.17u l=0.5u as=1.42p ad=1.42p ps=9.02u pd=9.02u
 XMBS  nd    en   vss  vss  sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMND  nd    nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* tail at the bias current, long to curb the drain-induced rise
+* tail from the bias diode, long to curb the drain-induced rise
 XMHT  htail nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pair and load as XM1 to XM4 of do_ccii_s
 XMH1  hd1   hold htail vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
