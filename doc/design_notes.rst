@@ -618,3 +618,31 @@ capacitance, so f0 is unchanged. With the kick the ring step needs only
 about 35 us after en at tt and slow_cold, so the settle step went from
 60 to 40 cycles as well. Together they cut about a third of the
 simulated time of a test_mode run.
+
+7.18 Hold level from a replica of the summer
+--------------------------------------------
+
+The single-stage hold follower sat 9.9 mV above vref at slow_cold, where
+the 6.5 pA that the held nodes leak was a third of its tail current. The
+summer itself sits within 0.5 mV of vref at every corner, so the step at
+enable came almost wholly from the hold buffer. The buffer is now a copy
+of the summer's follower (the same pair and load devices, a driver at
+eight times the pair current) with a second gain stage, which divides
+the leakage by the first stage's gain. It holds sum 2.8 mV above its
+enabled level at slow_cold, 1.1 mV at tt and 0.2 mV below it at fast_hot,
+and the residual at br after enable is -0.10% at slow_cold against
+-0.37% before (`signoff sim signoff/biquad.toml enable`, working copy of
+commit a8a30bd). It runs on 1/200 to 1/60000 of the summer's current,
+so it follows the summer's systematic offset only within a few mV, and
+its mismatch is its own.
+
+The first cut let a tone at sum swing the driver's gate, and the
+powerdown run read 256.6 nA at fast_hot. A 10 pF capacitor from the
+driver's gate to vdd keeps the gate still and sets the dominant pole
+(50 degrees of margin at fast_hot), and powerdown reads 139.3 nA. A
+0.5 um by 0.13 um clamp on that gate leaked enough at fast_hot to hold
+the line 4.2 mV low; a 0.3 um by 2 um clamp does not. vref is 3.8 mV
+lower with en high than with en low at slow_cold and moves only 0.44 mV
+within the run, so the step is measured inside the run (hold_step_mv)
+and not between two operating points. One mismatch sample had no en-low
+operating point until the benches gave the hold line a starting value.

@@ -218,11 +218,13 @@ simulated from their extraction.
        slow_cold, a 0.6% to 0.9% residual at br after enable.
      - project row enable_settle_mismatch_slow_cold (four samples),
        printing the residual at br
-     - Met with more quiescent current at br: settling 50.8 us to
-       55.8 us, residual at br -0.39% to -0.48% (signoff sim enable,
-       slow_cold). The hold level still comes from its own follower,
-       14.6 mV above the enabled sum at slow_cold. A replica of the
-       summer's input stage was not built and stays listed.
+     - The hold level comes from a copy of the summer's follower with a
+       second gain stage (design notes, 7.18). Held sum 2.8 mV above
+       the enabled sum at slow_cold (0.9 mV to 4.4 mV over four
+       samples), settling 44.7 us to 49.0 us, residual at br -0.15% to
+       -0.02% (signoff sim enable at slow_cold with four samples,
+       working copy of commit a8a30bd). The project row prints the step
+       as hold_step_mv.
    * - 14
      - The circuit's f0 was 5.1% under the ideal, and extraction moves
        the loads in a window of plus or minus 0.8%.
