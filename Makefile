@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout extract own-rules filter test signoff counter-flow tracking responses powerup crossings $(CROSSING_RUNS) width model-temperature pictures clean
+.PHONY: all build layout extract own-rules filter test signoff counter-flow tracking responses powerup crossings $(CROSSING_RUNS) width model-temperature model-thd pictures clean
 
 all: build
 
@@ -132,6 +132,18 @@ MODEL_TEMPERATURES := 0,10,20,27,40,50,60,70
 
 model-temperature: build
 	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPERATURES) -j 2 --out build/signoff/model_temperature
+
+# THD of the error model at bp and lp over input level, from dc sweeps
+# of each conveyor along its filter swing, at the three corners
+MODEL_THD_CORNERS := tt slow_cold fast_hot
+
+model-thd: build
+	for corner in $(MODEL_THD_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/thd_model_$$corner || exit 1; \
+	done
+	mkdir -p build/model_thd
+	set -o pipefail; $(PYTHON) model/thd.py $(addprefix build/signoff/thd_model_,$(MODEL_THD_CORNERS)) \
+	  | tee build/model_thd/table.txt
 
 clean:
 	rm -rf build
