@@ -133,8 +133,9 @@ MODEL_TEMPERATURES := 0,10,20,27,40,50,60,70
 model-temperature: build
 	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPERATURES) -j 2 --out build/signoff/model_temperature
 
-# THD of the error model at bp and lp over input level, from dc sweeps
-# of each conveyor along its filter swing, at the three corners
+# THD of the error model at bp and lp over input level, at the three
+# corners, from dc sweeps of each conveyor along its filter swing and
+# from a tone of each at f0
 MODEL_THD_CORNERS := tt slow_cold fast_hot
 
 model-thd: build

@@ -25,7 +25,7 @@ WORK = ROOT / "build" / "model_thd"
 
 
 # ---------------------------------------------------------------
-# Model run and sweeps
+# Model run, sweeps and tones
 # ---------------------------------------------------------------
 def model_run(folder):
     """The corner and the bench folder of one model run."""
@@ -144,6 +144,7 @@ def main(argv):
         print(f"thd: {error}", file=sys.stderr)
         return 1
     print(table(lines))
+    print(f"tone coefficients taken at {TONE_LEVEL_A * 1e6:.2f} uA and scaled as X^2 and X^3 to the other levels")
     for note in notes:
         print(note)
     return 0
