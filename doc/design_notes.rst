@@ -616,8 +616,13 @@ this release's circuit and a settle step of 60 cycles). Node A keeps the same
 capacitance, so f0 is unchanged. With the kick the ring step needs only
 20 clk cycles in place of 100. Node A lay within 2 mV of its final level
 about 35 us after en at tt and slow_cold, so the settle step went from
-60 to 40 cycles as well. Together they cut about a third of the
-simulated time of a test_mode run.
+60 to 40 cycles as well. The sequencer skips one period before the
+count in place of two: a rise counts only after five low cycles, so the
+comparator's first rise after it is turned on is already a real
+crossing. Together these cut about a third of the simulated time of a
+test_mode run. The counter bench's case stall_9 (nine periods, then
+none) now ends in a valid count, and stall_8 is the stall case at the
+boundary.
 
 7.18 Hold level from a replica of the summer
 --------------------------------------------
@@ -646,3 +651,17 @@ lower with en high than with en low at slow_cold and moves only 0.44 mV
 within the run, so the step is measured inside the run (hold_step_mv)
 and not between two operating points. One mismatch sample had no en-low
 operating point until the benches gave the hold line a starting value.
+
+7.19 THD record of the error model
+----------------------------------
+
+The first weakly nonlinear model took each conveyor's coefficients from
+dc sweeps and read 9 dB to 11 dB less THD at 1 uA than filter_tran. At
+f0 the conveyors make far more second harmonic than their dc sweeps
+show: the summer's y-to-x error at 2 f0 is 3.4 times its dc fit, and its
+z+ copy misses a nonlinear part of the compensation current. The
+coefficients now come from a tone at f0 on each conveyor as it is loaded
+in the filter, and the model lands within 1.2 dB of filter_tran at the
+three corners (`make model-thd` at commit 8def503). The first sweep deck,
+with abstol at 1e-15 and vntol at 1e-9, found no operating point in ten
+minutes; 1e-14 and 1e-8 converge in about a minute.
