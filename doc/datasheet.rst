@@ -373,15 +373,15 @@ its output through two flip-flops.
      - clk cycles
      - Action
    * - settle
-     - 60
+     - 40
      - filter settles in normal mode, loop open
    * - ring
      - 20
      - 7/8 of B's z- current steered into sum; the residual damping and
        the negative-damping leg make the filter oscillate at its f0
    * - skip
-     - two periods
-     - comparator on; its first two rising edges are not counted
+     - one period
+     - comparator on; its first rising edge starts the count
    * - count
      - eight periods
      - clk cycles counted over eight comparator periods, about 165 at

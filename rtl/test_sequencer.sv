@@ -19,7 +19,7 @@ module test_sequencer (
     // ---------------------------------------------------------------
     localparam SETTLE_CYCLES = 40;
     localparam RING_CYCLES   = 20;
-    localparam SKIP_EDGES    = 2;
+    localparam SKIP_EDGES    = 1;
     localparam COUNT_EDGES   = 8;
 
     // A rise counts only after the comparator has been low for 5 clk

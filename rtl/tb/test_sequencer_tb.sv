@@ -12,7 +12,7 @@ module test_sequencer_tb;
     localparam real NOMINAL_KHZ   = 48.6;
     localparam integer SETTLE     = 40;
     localparam integer RING       = 20;
-    localparam integer SKIP       = 2;
+    localparam integer SKIP       = 1;
     localparam integer COUNTED    = 8;
     localparam integer SATURATION = 1023;
 
