@@ -402,8 +402,10 @@ until done, the count is zero.
 
 With en low every current source, the bias and the logic header are
 off, clk is gated at the pin, the outputs carry only leakage, and
-vref_keeper holds sum, node A and node B at vref from a follower of a
-few nA, so that the input coupling capacitor keeps its charge. After
+vref_keeper holds sum, node A and node B from a copy of the summer's
+follower running on a few nA, so that the input coupling capacitor
+keeps the charge it has with en high. The held sum lies 1.1 mV, 2.8 mV
+and -0.2 mV from the enabled sum at tt, slow_cold and fast_hot. After
 en rises the bias starts in about 3 us to 5 us and the output quiescent
 currents settle within 1% in the time given in Section 4. After the
 first supply-up the macro needs about 0.4 s before its first enable,

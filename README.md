@@ -124,12 +124,17 @@ enable_settle_mismatch_slow_cold runs enable over four slow_cold samples
 and prints the residual at br at the end of the run.
 notch_mismatch_slow_cold runs br_ac over ten slow_cold samples.
 
-test_mode stops with "timestep too small" on a clock edge at slow_cold,
-at fast_hot and in the first sample (179.5 us). In the other two samples
-the oscillation at node A was 12 mV to 17 mV peak when the comparator
-clock started and grew with a time constant near 180 us, so no count
-ended within the 400 us of the run (done stayed low). The cause of the
-stops is given in doc/design_notes.rst (Section 7.9).
+test_mode runs to done at every corner and in every sample. The count
+comes from a continuous-time comparator that is powered only during the
+count, and closing the loop steps node A by about 40 mV through a 1.2 pF
+part of C1, so the oscillation starts at a defined amplitude
+(doc/design_notes.rst, Sections 7.16 and 7.17). Outside CI the bench was
+also run over three samples at slow_cold and at fast_hot
+(`signoff sim signoff/biquad.toml test_mode --corner
+tt,slow_cold,fast_hot`, working copy of commit 4d5b0b3 with this
+release's circuit, a settle step of 60 cycles and two skipped periods):
+0.31% to 0.45% at slow_cold and 0.03% to 0.53% at fast_hot, with node A
+at 74 mV to 88 mV and 215 mV to 230 mV peak during the count.
 
 The planted faults are listed below with their state in run D.
 
@@ -165,19 +170,28 @@ model's prediction from the same run.
 
 ### 3.3 Changes in this release
 
-- The notch at fast_hot was 28.9 dB. The error model traced most of it to
-  the current into the capacitance on x of L, which L's z+ copy to br
-  does not carry. A 0.25 pF MIM capacitor from node A into x of H now
-  draws the same current, and H copies it to br with the opposite sign.
-  The resistor unit went from 312.3 um to 311.1 um, because the capacitor
-  also loads node A (doc/design_notes.rst, Section 7.12).
-- test_sequencer ends a test whose oscillator never starts with count
-  1023 after 1024 cycles of the comparator clock. It counts a rising
-  comparator edge only after five low cycles (design review, case 16).
-- The layout scripts each run with a TMPDIR of their own. In run D two
-  planted faults rebuilt their layouts at once, and the kit's PCell
-  library, which writes a file of a fixed name under TMPDIR while it
-  loads, failed in one of them.
+- The clocked comparator and its clock gate are replaced by
+  test_comparator, a continuous-time comparator powered only while the
+  sequencer counts. The test_mode stops on clock edges of earlier
+  releases came from Newton diverging across the clocked latch (design
+  review, case 9); nothing analog is clocked now.
+- Closing the test loop steps node A by about 40 mV through a 1.2 pF part
+  of the tenth C1 unit, whose lower plate sits on test_switch's
+  loop-close line (a new port, close). Node A keeps its capacitance, so
+  f0 is unchanged.
+- The sequencer settles for 40 cycles, rings for 20 and skips one
+  period before the count, in place of 60, 100 and two. The counter
+  bench's case stall_9 now ends in a valid count, and stall_8 is the stall
+  case at the boundary.
+- The hold level while en is low comes from a copy of the summer's
+  follower with a second gain stage inside vref_keeper (design review,
+  case 13). The enable bench prints the held-to-enabled step of sum as
+  hold_step_mv.
+- The error model has a THD record over input level (`make model-thd`,
+  Section 5), and its passives treat the kick capacitor's lower plate as
+  vss, where test_switch holds it outside test mode.
+- The supply bench averages over five clock periods in place of ten, and
+  test_mode raises en at 1 us in place of 5 us.
 
 ### 3.2 Block rows
 
@@ -272,7 +286,9 @@ f0 leaves the 40 kHz to 60 kHz window at the two crossings of transistors
 against passives, by 0.15% and 0.08%, as the design review expected: the
 passive spread there exceeds the window, and no centring meets both
 without trim. The notch holds 30 dB at every crossing, with 30.1 dB at
-fast_hot_wcs. The supply bench stops on a clock edge at slow_cold_1v32.
+fast_hot_wcs. The supply bench stopped on a clock edge at slow_cold_1v32
+at commit faac083; with this release's circuit its operating point fails
+there (working copy of commit 7d1f1e7 with the hold replica merged).
 These are listed.
 
 All figures of this section come from the extracted drawn cells with the
@@ -287,6 +303,28 @@ runs the error model and the filter from 0 C to 70 C at tt (commit
 test_switch extracted): f0 falls from 48.88 kHz to
 48.13 kHz and Q from 2.042 to 2.016 on the filter, and the model follows
 within 0.37%.
+
+`make model-thd` gives the error model's THD over input level at the
+three corners (commit 8def503, before the test-count changes of this
+release, which do not touch the conveyors). Each conveyor's second- and
+third-order coefficients come from a tone at f0 on the conveyor as it is
+loaded in the filter. The table compares the band-pass output with
+filter_tran on transistors: at 1 uA from `signoff sim` of the bench, at
+the other levels from a scratch copy of it with the tone level changed
+(not committed). "Beyond" marks a level at which the summer's x stage
+leaves the range of the model's sweep; its x stage takes at most about
+2.0, 1.44 and 2.7 uA peak at tt, slow_cold and fast_hot.
+
+| Level (uA) | tt, transistors | tt, model | slow_cold, transistors | slow_cold, model | fast_hot, transistors | fast_hot, model |
+|---|---|---|---|---|---|---|
+| 0.25 | -59.5 | -57.8 | -54.4 | -52.3 | -62.6 | -61.1 |
+| 0.5 | -53.4 | -51.8 | -48.1 | -46.3 | -56.5 | -55.1 |
+| 1 | -46.7 | -45.8 | -40.7 | -40.2 | -50.2 | -49.0 |
+| 2 | -34.0 | beyond | -17.9 | beyond | -42.6 | -42.9 |
+| 4 | -17.2 | beyond | -15.4 | beyond | -21.2 | beyond |
+
+THD is in dB of the fundamental. The model counts the second and third
+harmonics, filter_tran the second to the fifth.
 
 `make tracking` sweeps y over vref plus or minus 0.15 V with R1 on x of
 L and R2 on x of B, at slow_cold and the crossings (commit c1f11e4).
@@ -378,18 +416,19 @@ two samples run the whole 400 us without a count.
 
 ## 9 What was not run
 
-- test_mode does not reach done at slow_cold, fast_hot and the three
-  mismatch samples (Section 3), so test_frequency is measured at tt only.
+- test_mode over mismatch at slow_cold and fast_hot is not part of the
+  whole run (the locked row runs its samples at tt); it was run once
+  outside CI with a settle step of 60 cycles and two skipped periods
+  (Section 3).
 - The stretch row dynamic_range is missed (44.8 dB to 48.3 dB against
-  56 dB, noise from f0/10 to 10 f0), and no design change was made for
-  it.
-- The model gives no THD; THD is measured on transistors only, at one
-  input level (filter_tran).
+  56 dB, noise from f0/10 to 10 f0). Three filter attempts on the bias
+  lines gained at most 1.3 dB and were not kept.
+- The hold buffer's loop margin comes from scratch AC runs only, and no
+  bench turns en off after a run with en high (the hold line's wake-up).
 - The top level, the passives and the blocks other than the conveyors,
   bias_gen and test_switch are not drawn.
-- The whole macro was not run from a supply ramp. The precharge was run on
-  vref_keeper alone.
-- The crossings were run once, outside CI, and not over mismatch.
+- The crossings were run once, outside CI, and not over mismatch; the
+  supply bench's operating point fails at slow_cold_1v32.
 
 doc/design_review.rst gives the review findings with the test that covers
 each, and doc/design_notes.rst the design failures met on the way.
