@@ -81,7 +81,7 @@ Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=4
 * damp the loop by about 8%. With the first 3 of 6 units of R1 and the
 * first 5 of 12 units of R2 over the well, that current nets to zero at
 * the copied ends, and what is left lands on the capacitor nodes.
-.param runit_l = 311.1u
+.param runit_l = 310.95u
 
 * R1: 6 units from x of the low-pass conveyor to the summing node
 XR1_1 xl   r1_1 nodea rppd w=10u l=runit_l

@@ -459,11 +459,12 @@ The five drawn cells of the macro take 76810 um2. The passives take
      - Devices
      - Area (um2)
    * - R1 and R2
-     - 18 rppd units, 10 um by 311.1 um
-     - 55998
+     - 18 rppd units, 10 um by 310.95 um
+     - 55971
    * - C1 and C2
-     - 30 MIM units, 46.19 um square (3.2 pF)
-     - 64005
+     - 30 MIM units of 3.2 pF, 46.19 um square; one C1 unit split into
+       36.50 um and 28.28 um squares (2.0 pF and the 1.2 pF kick part)
+     - 64004
    * - Cancelling capacitor
      - one MIM unit, 12.9 um square (0.25 pF)
      - 166

@@ -665,3 +665,13 @@ in the filter, and the model lands within 1.2 dB of filter_tran at the
 three corners (`make model-thd` at commit 8def503). The first sweep deck,
 with abstol at 1e-15 and vntol at 1e-9, found no operating point in ten
 minutes; 1e-14 and 1e-8 converge in about a minute.
+
+7.20 f0 centring after the test-count changes
+---------------------------------------------
+
+With the comparator, the kick capacitor and the hold replica in place,
+f0 was 40.305 kHz at slow_cold and 59.489 kHz at fast_hot, 0.76% and
+0.85% inside the window. The resistor unit went from 311.1 um to
+310.95 um, which gives 40.322 kHz and 59.518 kHz, 0.80% inside at both
+ends (`signoff sim signoff/biquad.toml bp_ac` at the three corners,
+working copy of commit 0adcb58).

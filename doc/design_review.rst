@@ -230,7 +230,7 @@ simulated from their extraction.
        the loads in a window of plus or minus 0.8%.
      - bp_ac at every corner on the extracted core, beside the
        schematic
-     - Resistor unit 311.1 um, with the cancelling capacitor on node A.
+     - Resistor unit 310.95 um, with the cancelling capacitor on node A.
        f0 extracted 48.61, 40.32 and 59.51 kHz at tt, slow_cold and
        fast_hot (run D), against 48.66, 40.34 and 59.57 kHz on the
        schematic, so 0.79% and 0.82% inside the limits.

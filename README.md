@@ -150,7 +150,7 @@ The layout fault mirror_drain_open is in the do_ccii configuration
 
 ### 3.1 f0 on the schematic and the extracted core
 
-The resistor unit (311.1 um) centres f0 on the extracted core, so that
+The resistor unit (310.95 um) centres f0 on the extracted core, so that
 it lies as far inside 40 kHz at slow_cold as inside 60 kHz at fast_hot.
 The table compares the extracted core (run D) with the schematics of
 every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at
@@ -235,8 +235,8 @@ below as drawn device area from the schematics, take about 0.14 mm2.
 
 | Passive | Devices | Area (um2) |
 |---|---|---|
-| R1 and R2 | 18 rppd units, 10 um by 311.1 um | 55998 |
-| C1 and C2 | 30 MIM units, 46.19 um square (3.2 pF) | 64005 |
+| R1 and R2 | 18 rppd units, 10 um by 310.95 um | 55971 |
+| C1 and C2 | 30 MIM units of 3.2 pF, 46.19 um square; one C1 unit split into 36.50 um and 28.28 um squares (2.0 pF and the 1.2 pF kick part) | 64004 |
 | Cancelling capacitor | one MIM unit, 12.9 um square (0.25 pF) | 166 |
 | Miller capacitors | 3.5 pF in do_ccii_s, 1 pF in each other conveyor | 4333 |
 | Miller nulling resistors | rppd, 1 um wide, 300 um and 3 times 200 um | 900 |
