@@ -130,11 +130,10 @@ count, and closing the loop steps node A by about 40 mV through a 1.2 pF
 part of C1, so the oscillation starts at a defined amplitude
 (doc/design_notes.rst, Sections 7.16 and 7.17). Outside CI the bench was
 also run over three samples at slow_cold and at fast_hot
-(`signoff sim signoff/biquad.toml test_mode --corner
-tt,slow_cold,fast_hot`, working copy of commit 4d5b0b3 with this
-release's circuit, a settle step of 60 cycles and two skipped periods):
-0.31% to 0.45% at slow_cold and 0.03% to 0.53% at fast_hot, with node A
-at 74 mV to 88 mV and 215 mV to 230 mV peak during the count.
+(`signoff sim signoff/biquad.toml test_mode --corner slow_cold,fast_hot`
+at commit 80cee30): 0.11% to 0.71% at slow_cold and 0.12% to 0.31% at
+fast_hot, nominal runs included, with node A at 61 mV to 78 mV and
+203 mV to 220 mV peak during the count.
 
 The planted faults are listed below with their state in run D.
 
@@ -418,8 +417,7 @@ two samples run the whole 400 us without a count.
 
 - test_mode over mismatch at slow_cold and fast_hot is not part of the
   whole run (the locked row runs its samples at tt); it was run once
-  outside CI with a settle step of 60 cycles and two skipped periods
-  (Section 3).
+  outside CI (Section 3).
 - The stretch row dynamic_range is missed (44.8 dB to 48.3 dB against
   56 dB, noise from f0/10 to 10 f0). Three filter attempts on the bias
   lines gained at most 1.3 dB and were not kept.
