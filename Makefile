@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 include logic.mk
 
-.PHONY: all build layout extract own-rules filter test signoff counter-flow tracking responses powerup crossings $(CROSSING_RUNS) width model-temperature pictures clean
+.PHONY: all build layout extract own-rules filter test signoff counter-flow tracking responses powerup macro-powerup $(MACRO_POWERUP_RUNS) keeper-powerdown crossings $(CROSSING_RUNS) width model-temperature pictures clean
 
 all: build
 
@@ -93,6 +93,23 @@ responses: build extract
 powerup: build extract
 	for corner in tt slow_cold fast_hot; do \
 	  scripts/run_extra.sh benches/extra/keeper_powerup.sp $$corner build/extra/powerup_$$corner || exit 1; \
+	done
+
+# whole macro from an all-zero supply ramp, en tied to the supply and en
+# 20 us after the ramp, against the supply bench at the same corner
+MACRO_POWERUP_RUNS := $(addprefix macro-powerup-,tt slow_cold fast_hot)
+
+macro-powerup: $(MACRO_POWERUP_RUNS)
+
+macro-powerup-%: build extract
+	scripts/run_extra.sh benches/supply.sp $* build/extra/pwr_supply_$*
+	scripts/run_extra.sh benches/extra/macro_powerup.sp $* build/extra/pwr_macro_powerup_$* \
+	  "$(PYTHON) benches/post/powerup.py build/extra/pwr_supply_$*"
+
+# vref_keeper's supply current with en low, alone and in the macro
+keeper-powerdown: build extract
+	for corner in fast_hot tt slow_cold; do \
+	  scripts/run_extra.sh benches/extra/keeper_powerdown.sp $$corner build/extra/pwr_keeper_powerdown_$$corner || exit 1; \
 	done
 
 # each block's shortest bench at the crossings of supply, temperature,
