@@ -8,9 +8,9 @@
 * ---------------------------------------------------------------
 * Fifteen equal subthreshold diodes give vref = 7/15 vdd at any corner.
 * Each sits in its own n-well with bulk on source so that every step
-* is equal. W/L = 25 sets about 20 pA at slow_cold, 0.7 nA at tt and
-* 25 nA at fast_hot, half of the first cut's, for the power-down
-* current. With 0.4 pA at slow_cold (W/L = 0.5) vref was held by
+* is equal. W/L = 25 sets about 16 pA at slow_cold, 0.45 nA at tt and
+* 15 nA at fast_hot (make keeper-powerdown), half of the first cut's,
+* for the power-down current. With 0.4 pA at slow_cold (W/L = 0.5) vref was held by
 * leakage and no operating point of the macro converged.
 XMR15  r14   r14   vdd   vdd   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
 XMR14  r13   r13   r14   r14   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
@@ -38,15 +38,18 @@ XCRH  vdd  vref cap_cmim w=79u l=79u
 * ---------------------------------------------------------------
 * Unity-gain follower of vref on a separate line, so the electrode
 * current that reaches sum while en is low never lands on vref or its
-* bypass. Its tail equals the divider current, mirrored from the top
-* diode by a copy of it, and it never turns off. A third of it left
-* hold 19 mV high at slow_cold under the leakage of the held nodes. An
-* open-loop class-AB buffer was tried first and held 65 mV high,
-* because its n and p gate voltages do not cancel at picoamperes.
-XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
+* bypass. Its tail is about the divider current and never turns off.
+* A third of it left hold 19 mV high at slow_cold under the leakage of
+* the held nodes. An open-loop class-AB buffer was tried first and held
+* 65 mV high, because its n and p gate voltages do not cancel at
+* picoamperes.
+* The tail reference is one finger of the top diode, a third of the
+* divider current, and the sink copies it three times. A full copy in
+* the reference drew 5 nA more at fast_hot with en low.
+XMB1  nd    r14  vdd  vdd  sg13_lv_pmos w=4.17u l=0.5u as=1.42p ad=1.42p ps=9.02u pd=9.02u
 XMND  nd    nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * long sink to curb the drain-induced current rise of this kit
-XMHT  htail nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHT  htail nd   vss  vss  sg13_lv_nmos w=6u l=8u ng=3 as=1.44p ad=1.44p ps=9.4u pd=9.4u
 * large pair and long mirror for a few mV of offset in weak inversion.
 * The output-side device is twice as wide because the output pMOS, at
 * 0.4 V more drain voltage than its diode, carries about twice the
