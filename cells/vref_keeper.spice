@@ -10,8 +10,8 @@
 * Each sits in its own n-well with bulk on source so that every step
 * is equal. W/L = 25 sets about 16 pA at slow_cold, 0.45 nA at tt and
 * 15 nA at fast_hot (make keeper-powerdown), half of the first cut's,
-* for the power-down current. With 0.4 pA at slow_cold (W/L = 0.5) vref was held by
-* leakage and no operating point of the macro converged.
+* for the power-down current. With 0.4 pA at slow_cold (W/L = 0.5) vref
+* was held by leakage and no operating point of the macro converged.
 XMR15  r14   r14   vdd   vdd   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
 XMR14  r13   r13   r14   r14   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
 XMR13  r12   r12   r13   r13   sg13_lv_pmos w=12.5u l=0.5u ng=3 as=1.53p ad=1.53p ps=10.2u pd=10.2u
