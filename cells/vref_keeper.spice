@@ -76,28 +76,31 @@ XMKB2 nodeb en  hold vdd  sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1
 * busy is lifted with the supply through XCF. The regulator then
 * sources into sum until its current falls to a few nA, busy drops,
 * the bias stops and busy latches low. A rising en also ends it.
+* The devices on busy and the bias mirror are long because they sit
+* off with en low. At l = 0.5u and 2u they leaked 3.7 nA more at
+* fast_hot, and the precharge took 380 ms there instead of 412 ms.
 XCF   vdd  busy cap_cmim w=16u l=16u
 XCFB  busyb vss cap_cmim w=8u l=8u
-XMFI1 busyb busy vdd vdd  sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMFI2 busyb busy vss vss  sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMFI1 busyb busy vdd vdd  sg13_lv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMFI2 busyb busy vss vss  sg13_lv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMFL  busy busyb vss vss  sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMFE  busy en    vss vss  sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * run = busy and not en
-XMG1  runb busy vdd vdd   sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMG1  runb busy vdd vdd   sg13_lv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMG2  runb enb  vdd vdd   sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMG3  runb busy ng3 vss   sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMG3  runb busy ng3 vss   sg13_lv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMG4  ng3  enb  vss vss   sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMG5  run  runb vdd vdd   sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMG6  run  runb vss vss   sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * regulator bias, about 0.2 uA while running
 XMPB  pbias runb vdd vdd  sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNB  pbias pbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB  pbias pbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Error amplifier. The sum-side pair is 4/3 wider, so the regulator
 * stops about 10 mV below vref and the keeper never fights it.
-XMT   ntail pbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT   ntail pbias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA   gate  vref ntail vss sg13_lv_nmos w=3u l=1u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 XMS   nmir  sum  ntail vss sg13_lv_nmos w=4u l=1u ng=4 as=0.85p ad=0.68p ps=6.7u pd=5.36u
 XMLD  nmir  nmir vdd vdd  sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
