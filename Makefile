@@ -96,13 +96,15 @@ powerup: build extract
 	done
 
 # whole macro from an all-zero supply ramp, en tied to the supply and en
-# 20 us after the ramp, against the supply bench at the same corner
+# 20 us after the ramp, against the supply bench at the same corner.
+# The power-up still runs when the supply bench stops, and its figures
+# script then fails for want of the bench's current.
 MACRO_POWERUP_RUNS := $(addprefix macro-powerup-,tt slow_cold fast_hot)
 
 macro-powerup: $(MACRO_POWERUP_RUNS)
 
 macro-powerup-%: build extract
-	scripts/run_extra.sh benches/supply.sp $* build/extra/pwr_supply_$*
+	-scripts/run_extra.sh benches/supply.sp $* build/extra/pwr_supply_$*
 	scripts/run_extra.sh benches/extra/macro_powerup.sp $* build/extra/pwr_macro_powerup_$* \
 	  "$(PYTHON) benches/post/powerup.py build/extra/pwr_supply_$*"
 
