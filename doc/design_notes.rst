@@ -675,3 +675,25 @@ f0 was 40.305 kHz at slow_cold and 59.489 kHz at fast_hot, 0.76% and
 310.95 um, which gives 40.322 kHz and 59.518 kHz, 0.80% inside at both
 ends (`signoff sim signoff/biquad.toml bp_ac` at the three corners,
 working copy of commit 0adcb58).
+
+7.21 Power-up of the whole macro
+--------------------------------
+
+The macro was run from an all-zero supply ramp of 10 us, once with en
+tied to the supply and once with en raised 30 us later
+(`make macro-powerup`). The bias, vref and the precharge flag start at
+every corner, and band-pass and high-pass settle within 1% 23 us to
+45 us after en. Low-pass and band-reject do not: they carry the charge
+current of the empty 100 nF input coupling capacitor (about 0.5 uA to
+0.6 uA through the electrode's 1 MOhm), because the precharge runs only
+while en is low, and they end the record 9% to 18% off. With the 100 ms
+time constant of the coupling they need an estimated 0.2 s to 0.3 s to
+come within 1% (not simulated). The macro cannot mend this, and the
+datasheet's wait of about 0.4 s with en low after supply-up covers it.
+These runs were made on the keeper as it stood before the hold replica
+(tt and slow_cold) and with two leakage changes of its own (fast_hot);
+the keeper of this release was not run from a supply ramp.
+
+The co-simulated logic's en-high operating point reports 91.6 uA at tt
+against 86.9 uA after a 20 us transient, so the deck takes its steady
+supply current from the transient. The cause was not traced.
