@@ -325,6 +325,27 @@ leaves the range of the model's sweep; its x stage takes at most about
 THD is in dB of the fundamental. The model counts the second and third
 harmonics, filter_tran the second to the fifth.
 
+`make macro-powerup` runs the whole macro from an all-zero supply ramp
+of 10 us, with en tied to the supply and with en raised 30 us later
+(doc/design_notes.rst, Section 7.21). It was run at commit 0a6a025 (tt
+and slow_cold, the keeper before the hold replica) and at commit 4e4eda5
+(fast_hot, that keeper with two leakage changes that were not kept);
+the keeper of this release was not run from a supply ramp.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bias start after the ramp's start, en tied (us) | 6.55 | 8.35 | 5.42 |
+| bias start after en, en late (us) | 0.89 | 1.53 | 0.60 |
+| bp and hp within 1%, en late, after en (us) | 28.6, 32.0 | 44.5, 39.6 | 23.0, 25.5 |
+| lp and br at the end of the record (%) | -11.4, +15.3 | -13.7, +18.4 | -8.8, +12.7 |
+| input charge current at the end (nA) | 557 | 501 | 614 |
+
+`make keeper-powerdown` runs vref_keeper alone with en low, loaded as in
+the macro, and the whole macro beside it with clk static (commit
+80cee30 with the hold replica): the keeper draws 77.3 nA at fast_hot
+(divider 15.3 nA, hold buffer 49.2 nA), 3.2 nA at tt and 0.18 nA at
+slow_cold, and the macro 132.1 nA at fast_hot.
+
 `make tracking` sweeps y over vref plus or minus 0.15 V with R1 on x of
 L and R2 on x of B, at slow_cold and the crossings (commit c1f11e4).
 
