@@ -142,7 +142,7 @@ The sign-off corners are these.
 
 The table below gives every row of the specification at every corner
 at which it is judged. Unless noted, the figures come from the whole
-sign-off run of 2026-12-25 at commit bcf1eb3 (run D), in which the
+sign-off run in CI on a clean clone at commit 55926f4, in which the
 conveyors, bias_gen and test_switch are simulated from their extracted
 layout (wiring capacitance) and the other blocks from their schematics
 with estimated wire loads. The source column says whether a figure comes
@@ -162,37 +162,37 @@ logic simulation or flow.
      - State
    * - Band-pass f0 (kHz)
      - 40 to 60
-     - 48.61
+     - 48.62
      - 40.32
-     - 59.51
+     - 59.52
      - extracted core
      - met
    * - Band-pass Q
      - 1.7 to 2.3
-     - 2.024
-     - 2.090
+     - 2.023
+     - 2.089
      - 1.983
      - extracted core
      - met
    * - Notch, band-reject minimum below its 5 kHz level (dB)
      - at least 30
-     - 42.5
-     - 32.8
-     - 31.0
+     - 42.6
+     - 33.0
+     - 30.9
      - extracted core
      - met
    * - Test-mode frequency against f0 (%)
      - at most 5
-     - 0.26
-     - no count
-     - no count
+     - 0.32
+     - 0.71
+     - 0.31
      - extracted core
-     - met at tt only
+     - met
    * - Settling from enable, within 1% (us)
      - at most 150
-     - 32.1
-     - 51.0
-     - 21.5
+     - 32.2
+     - 45.2
+     - 22.5
      - extracted core
      - met
    * - Supply current at 1.2 V, 27 C (uA)
@@ -206,14 +206,14 @@ logic simulation or flow.
      - at most 200
      -
      -
-     - 127.6
+     - 140.7
      - extracted core
      - met
    * - Model f0 against the extracted f0 (%)
      - at most 3
-     - 0.37
-     - 0.46
-     - 0.29
+     - 0.40
+     - 0.49
+     - 0.32
      - model
      - met
    * - Dynamic range at 1 uA peak, stretch (dB)
@@ -227,14 +227,14 @@ logic simulation or flow.
      - at least 40
      - 46.7
      - 40.7
-     - 50.2
+     - 50.3
      - extracted core
      - met
    * - Band-pass gain at f0, 1 uA tone (dB)
      - -1.5 to 1.5 (-0.5 to 0.5 at tt)
-     - -0.000
-     - 0.184
-     - -0.151
+     - -0.001
+     - 0.180
+     - -0.152
      - extracted core
      - met
    * - Follower phase margin, worst conveyor (deg)
@@ -253,14 +253,14 @@ logic simulation or flow.
      - met
    * - Q over 10 mismatch samples
      - 1.7 to 2.3
-     - 2.009 to 2.044
+     - 2.006 to 2.048
      -
      -
      - extracted core
      - met
    * - Notch over 10 mismatch samples (dB)
      - at least 30
-     - 38.3 to 48.3
+     - 35.4 to 53.3
      -
      -
      - extracted core
@@ -268,31 +268,31 @@ logic simulation or flow.
    * - Notch over 10 slow_cold samples (dB)
      - at least 30
      -
-     - 27.7 to 35.8
+     - 29.4 to 42.4
      -
      - extracted core
      - one sample missed
    * - Test-mode frequency over 3 samples (%)
      - at most 5
-     - no count
+     - 0.17 to 0.70
      -
      -
      - extracted core
-     - not measured
+     - met
    * - Settling after a tone during power-down (us)
      - at most 150
      - 65.0
-     - 88.0
-     - 50.8
+     - 87.1
+     - 50.1
      - extracted core
      - met
    * - Settling over 4 slow_cold samples (us)
      - at most 150
      -
-     - 50.2 to 53.1
+     - 38.2 to 46.6
      -
      - extracted core
-     - met, residual at br -0.31% to -0.34%
+     - met, residual at br -0.11% to -0.15%
    * - Counter bench failures, reset unknowns
      - 0, 0
      - 0, 0
@@ -302,16 +302,16 @@ logic simulation or flow.
      - met
    * - Counter route violations, setup and hold slack (ns)
      - 0, at least 0
-     - 0, 298.77, 0.108
+     - 0, 298.72, 0.109
      -
      -
      - OpenROAD flow, slow and fast corners, 5% derate
      - met
 
 The resistor unit centres f0 on the extracted core. The schematic of
-every cell gives 48.66 kHz, 40.34 kHz and 59.57 kHz (Q 2.026, 2.091 and
-1.986) at tt, slow_cold and fast_hot (`signoff sim bp_ac --schematic`
-at commit a543999). At the crossings of passives against transistors,
+every cell gives 48.66 kHz, 40.35 kHz and 59.58 kHz (Q 2.026, 2.089 and
+1.985) at tt, slow_cold and fast_hot (`signoff sim bp_ac --schematic`
+at commit 55926f4). At the crossings of passives against transistors,
 which the specification's ranges allow but the sign-off corners do not
 hold, f0 is 39.94 kHz (fast transistors at 70 C with wcs passives) and
 60.05 kHz (slow transistors at 0 C with bcs passives), 0.15% and 0.08%
@@ -319,7 +319,7 @@ outside the window, and the notch is at least 30.1 dB (`make crossings`
 at commit a543999).
 
 The output quiescent currents and the least current of each pin with a
-1 uA tone at each corner are given below (filter_tran, run D). Each pin's
+1 uA tone at each corner are given below (filter_tran, the CI run). Each pin's
 quiescent current stays above its signal peak at every corner.
 
 .. list-table::
@@ -410,14 +410,18 @@ en rises the bias starts in about 3 us to 5 us and the output quiescent
 currents settle within 1% in the time given in Section 4. After the
 first supply-up the macro needs about 0.4 s before its first enable,
 while the precharge charges the input coupling capacitor through the
-electrode's 1 MOhm (vref_keeper alone, `make powerup` on 2026-12-24;
-the whole macro was not run from a supply ramp).
+electrode's 1 MOhm (vref_keeper alone, `make powerup` on 2026-12-24).
+An enable sooner than that leaves lp and br 9% to 18% off for a few
+tenths of a second, while the coupling capacitor charges through the
+electrode (`make macro-powerup`, run on the keeper before the hold
+replica; README, Section 5).
 
-The figures of this section come from run D: enable settling 32.1 us,
-51.0 us and 21.5 us, and 65.0 us, 88.0 us and 50.8 us when a 1 uA, 5 kHz
-tone reached the input while en was low. With en low the macro draws
-127.6 nA at fast_hot with clk running and a 1 uA tone at the input, and
-no output pin carries more than 2.1 nA.
+The figures of this section come from the CI run: enable settling
+32.2 us, 45.2 us and 22.5 us, and 65.0 us, 87.1 us and 50.1 us when a
+1 uA, 5 kHz tone reached the input while en was low. With en low the
+macro draws 140.7 nA at fast_hot with clk running and a 1 uA tone at the
+input. Of that, vref_keeper alone draws about 77 nA (`make
+keeper-powerdown`, README Section 5).
 
 7 Area
 ======
@@ -489,7 +493,7 @@ the admittance of the cancelling capacitor, all measured at the same
 corner on the same netlist. It predicts f0 and Q from the determinant of
 the node equations, and the band-pass gain and notch from a complex
 solve of the four output currents. The model's figures beside the
-filter's are given below (run D).
+filter's are given below (the CI run).
 
 .. list-table::
    :header-rows: 1
@@ -499,21 +503,21 @@ filter's are given below (run D).
      - slow_cold, model / filter
      - fast_hot, model / filter
    * - f0 (kHz)
-     - 48.79 / 48.61
-     - 40.50 / 40.32
-     - 59.68 / 59.51
+     - 48.82 / 48.62
+     - 40.52 / 40.32
+     - 59.71 / 59.52
    * - Q
-     - 2.017 / 2.024
-     - 2.073 / 2.090
+     - 2.018 / 2.023
+     - 2.073 / 2.089
      - 1.983 / 1.983
    * - Notch (dB)
-     - 40.9 / 42.5
-     - 34.6 / 32.8
-     - 30.8 / 31.0
+     - 40.6 / 42.6
+     - 34.5 / 33.0
+     - 30.8 / 30.9
    * - Band-pass gain at f0 (dB)
-     - 0.010 / 0.016
-     - 0.212 / 0.218
-     - -0.146 / -0.142
+     - 0.011 / 0.015
+     - 0.213 / 0.214
+     - -0.147 / -0.143
    * - Dynamic range at 1 uA peak (dB)
      - 46.7
      - 48.3
@@ -526,7 +530,11 @@ units give 4kTR. Over the -3 dB band alone the dynamic range is 55.6 dB,
 band-pass conveyor and a third from bias_gen. ngspice's transient has
 no device noise, so the test mode's noise is not estimated. Over
 temperature at tt (0 C to 70 C, make model-temperature at commit
-864e6f3) the model follows the filter's f0 within 0.37%.
+864e6f3) the model follows the filter's f0 within 0.37%. With the
+second- and third-order coefficients of each conveyor taken from a tone
+at f0, the model gives THD over input level within 1.2 dB of the
+transistor figure at 1 uA at the three corners (make model-thd at
+commit 8def503; README, Section 5).
 
 9 Plots
 =======
@@ -542,15 +550,16 @@ each.
      - Content and run
    * - responses_tt.png
      - the four output currents against frequency at tt, `make responses`
-       at commit a543999
+       at commit 80cee30
    * - bandpass_corners.png
      - the band-pass response at the three corners, the same runs
    * - test_mode_tt.png
-     - node A and done during the test sequence at tt, run D
+     - node A and done during the test sequence at tt, the CI run
    * - enable_tt.png
-     - the four output currents after en rises at 10 us, tt, run D
+     - the four output currents after en rises at 10 us, tt, the CI run
    * - bp_noise_tt.png
-     - the band-pass output noise density at tt, the model bench of run D
+     - the band-pass output noise density at tt, the model bench of the
+       CI run
    * - layout_do_ccii_s.png, layout_do_ccii_lh.png, layout_do_ccii_b.png,
        bias_gen.png, test_switch.png
      - the drawn cells, `make pictures`
@@ -559,12 +568,13 @@ each.
 ================================
 
 Every row of Section 4 was run at the corners given, in one whole
-sign-off run. The test mode counts at tt only: at slow_cold, at
-fast_hot and in one mismatch sample the transient stops on a clock
-edge, and in two mismatch samples the oscillation grew too slowly for a
-count within the 400 us of the run. The stretch row dynamic_range is
-missed. The crossings of supply, temperature, transistors and passives
-were run once outside sign-off and not over mismatch. The whole macro
-was not run from a supply ramp, the top level, the passives and the
-undrawn blocks are not laid out, and the model gives no THD. The open
-items are listed in signoff/pending, which CI prints.
+sign-off run, and the test mode counts at every corner and sample. Over
+mismatch at slow_cold and fast_hot the test mode was run once outside
+sign-off. The stretch row dynamic_range is missed, and one of ten
+slow_cold samples misses the notch row of the project. The crossings of
+supply, temperature, transistors and passives were run once outside
+sign-off and not over mismatch. The keeper of this release was not run
+from a supply ramp, and the hold buffer's loop margin comes from AC runs
+outside the benches. The top level, the passives and the undrawn blocks
+are not laid out. The open items are listed in signoff/pending, which CI
+prints.

@@ -80,43 +80,40 @@ through the electrode's 1 MOhm (364 ms at tt, 355 ms at slow_cold and
 ## 3 Results
 
 Each row of the specification is given below at every corner it is
-judged at. The figures come from the whole sign-off run
-`signoff run signoff/biquad.toml` of 2026-12-25 at commit bcf1eb3
-(run D), with the conveyors, bias_gen and test_switch extracted and the
-other blocks as schematics. signoff labels such a mixed netlist
-"on the schematic". Mismatch rows use the fixed seeds that sign-off
-gives. The error model's figures come from the same run, whose model
-bench already ran the model of commit a543999 (the cancelling
-capacitor of Section 3.3 included), and equal those of
-`signoff sim signoff/biquad.toml model` at that commit.
+judged at. The figures come from the whole sign-off run in CI on a clean
+clone at commit 55926f4 (`.ci/run`, which calls
+`signoff run signoff/biquad.toml`), with the conveyors, bias_gen and
+test_switch extracted and the other blocks as schematics. signoff labels
+such a mixed netlist "on the schematic". Mismatch rows use the fixed
+seeds that sign-off gives.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| f0 (kHz) | 40 to 60 | 48.61 | 40.32 | 59.51 | met on the extracted core |
-| q | 1.7 to 2.3 | 2.024 | 2.090 | 1.983 | met on the extracted core |
-| notch (dB) | at least 30 | 42.5 | 32.8 | 31.0 | met |
-| test_frequency (%) | at most 5 | 0.26 (count 165) | stops at 190.5 us | stops at 174.0 us | met at tt, not measured elsewhere, listed |
-| enable_settle (us) | at most 150 | 32.1 | 51.0 | 21.5 | met |
+| f0 (kHz) | 40 to 60 | 48.62 | 40.32 | 59.52 | met on the extracted core |
+| q | 1.7 to 2.3 | 2.023 | 2.089 | 1.983 | met on the extracted core |
+| notch (dB) | at least 30 | 42.6 | 33.0 | 30.9 | met |
+| test_frequency (%) | at most 5 | 0.32 (count 164) | 0.71 (count 197) | 0.31 (count 134) | met |
+| enable_settle (us) | at most 150 | 32.2 | 45.2 | 22.5 | met |
 | supply_current (uA) | at most 90 | 87.3 | | | met |
-| powerdown_current (nA) | at most 200 | | | 127.6 | met |
-| model_f0 (%) | at most 3 | 0.37 | 0.46 | 0.29 | met |
+| powerdown_current (nA) | at most 200 | | | 140.7 | met |
+| model_f0 (%) | at most 3 | 0.40 | 0.49 | 0.32 | met |
 | dynamic_range (dB, stretch) | at least 56 | 46.7 | 48.3 | 44.8 | missed, listed |
-| thd (dB below, stretch) | at least 40 | 46.7 | 40.7 | 50.2 | met |
-| function_typical (dB) | -0.5 to 0.5 | -0.000 | | | met |
-| function (dB) | -1.5 to 1.5 | -0.000 | 0.184 | -0.151 | met |
+| thd (dB below, stretch) | at least 40 | 46.7 | 40.7 | 50.3 | met |
+| function_typical (dB) | -0.5 to 0.5 | -0.001 | | | met |
+| function (dB) | -1.5 to 1.5 | -0.001 | 0.180 | -0.152 | met |
 | follower_stability (deg) | at least 60 | 66.2 | 69.3 | 62.7 | met |
 | bias_startup (us) | at most 30 | 3.39 | 4.20 | 3.07 | met |
-| q_mismatch, 10 samples | 1.7 to 2.3 | 2.009 to 2.044 | | | met |
-| notch_mismatch (dB), 10 samples | at least 30 | 38.3 to 48.3 | | | met |
-| test_frequency_mismatch, 3 samples | at most 5% | no count | | | not measured, listed |
+| q_mismatch, 10 samples | 1.7 to 2.3 | 2.006 to 2.048 | | | met |
+| notch_mismatch (dB), 10 samples | at least 30 | 35.4 to 53.3 | | | met |
+| test_frequency_mismatch (%), 3 samples | at most 5 | 0.17 to 0.70 | | | met |
 | counter_bench (failures) | 0 | 0 | | | met, no corner |
 | counter_reset (unknown outputs) | 0 | 0 | | | met, no corner |
 | counter_route (violations) | 0 | 0 | | | met, no corner |
-| counter_setup_slack (ns) | at least 0 | 298.77 | | | met, worst of slow and fast |
-| counter_hold_slack (ns) | at least 0 | 0.108 | | | met, worst of slow and fast |
-| enable_after_tone (us), project row | at most 150 | 65.0 | 88.0 | 50.8 | met |
-| enable_settle_mismatch_slow_cold (us), project row, 4 samples | at most 150 | | 50.2 to 53.1 | | met, residual at br -0.31% to -0.34% |
-| notch_mismatch_slow_cold (dB), project row, 10 samples | at least 30 | | 27.7 to 35.8 | | missed in one sample, listed |
+| counter_setup_slack (ns) | at least 0 | 298.72 | | | met, worst of slow and fast |
+| counter_hold_slack (ns) | at least 0 | 0.109 | | | met, worst of slow and fast |
+| enable_after_tone (us), project row | at most 150 | 65.0 | 87.1 | 50.1 | met |
+| enable_settle_mismatch_slow_cold (us), project row, 4 samples | at most 150 | | 38.2 to 46.6 | | met, residual at br -0.11% to -0.15%, hold step 1.9 mV to 3.3 mV |
+| notch_mismatch_slow_cold (dB), project row, 10 samples | at least 30 | | 29.4 to 42.4 | | missed in one sample, listed |
 
 The project rows are these. enable_after_tone repeats the enable bench
 with a 1 uA, 5 kHz electrode tone at iin while en is low.
@@ -135,13 +132,13 @@ at commit 80cee30): 0.11% to 0.71% at slow_cold and 0.12% to 0.31% at
 fast_hot, nominal runs included, with node A at 61 mV to 78 mV and
 203 mV to 220 mV peak during the count.
 
-The planted faults are listed below with their state in run D.
+The planted faults are listed below with their state in the CI run.
 
 | Fault | Patch | Row it must fail | State |
 |---|---|---|---|
-| bias_startup_left_on | the start-up injector's gate on vss, schematic and layout | powerdown_current | not judged in run D, because its layout build clashed with another fault's in the kit's PCell library (mended since, Section 3.3); caught at 19.8 uA in the CI run of Section 7 |
-| clk_ungated | the logic clock gate held open while en is low | powerdown_current | not caught: the powerdown run stops with "timestep too small" at 11.5 us; listed |
-| counter_off_by_one | the last counted edge one late, so nine periods are counted | counter_bench | caught (25 failures) |
+| bias_startup_left_on | the start-up injector's gate on vss, schematic and layout | powerdown_current | caught (19861 nA) |
+| clk_ungated | the logic clock gate held open while en is low | powerdown_current | caught (290.5 nA) |
+| counter_off_by_one | the last counted edge one late, so nine periods are counted | counter_bench | caught (26 failures) |
 | bandpass_copy_ratio | B's z+ copy transistor at 14.4 um in place of 9.6 um, schematic and layout | q | caught (q 2.39 to 2.57 over the three corners) |
 
 The layout fault mirror_drain_open is in the do_ccii configuration
@@ -151,21 +148,20 @@ The layout fault mirror_drain_open is in the do_ccii configuration
 
 The resistor unit (310.95 um) centres f0 on the extracted core, so that
 it lies as far inside 40 kHz at slow_cold as inside 60 kHz at fast_hot.
-The table compares the extracted core (run D) with the schematics of
-every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at
-commit a543999, whose circuits are those of run D), and gives the error
-model's prediction from the same run.
+The table compares the extracted core (the CI run) with the schematics of
+every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
+55926f4), and gives the error model's prediction from the CI run.
 
 | Figure | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| f0 (kHz) | extracted | 48.61 | 40.32 | 59.51 |
-| f0 (kHz) | schematic | 48.66 | 40.34 | 59.57 |
-| f0 (kHz) | model | 48.79 | 40.50 | 59.68 |
-| q | extracted | 2.024 | 2.090 | 1.983 |
-| q | schematic | 2.026 | 2.091 | 1.986 |
-| q | model | 2.017 | 2.073 | 1.983 |
-| notch (dB) | extracted | 42.5 | 32.8 | 31.0 |
-| notch (dB) | model | 40.9 | 34.6 | 30.8 |
+| f0 (kHz) | extracted | 48.62 | 40.32 | 59.52 |
+| f0 (kHz) | schematic | 48.66 | 40.35 | 59.58 |
+| f0 (kHz) | model | 48.82 | 40.52 | 59.71 |
+| q | extracted | 2.023 | 2.089 | 1.983 |
+| q | schematic | 2.026 | 2.089 | 1.985 |
+| q | model | 2.018 | 2.073 | 1.983 |
+| notch (dB) | extracted | 42.6 | 33.0 | 30.9 |
+| notch (dB) | model | 40.6 | 34.5 | 30.8 |
 
 ### 3.3 Changes in this release
 
