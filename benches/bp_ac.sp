@@ -29,11 +29,6 @@ Xload_hp hp mirror_load
 Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
-* With en high the hold buffer is off and its output line is held only
-* by leakage, so an operating point may not converge without a start for
-* it (one slow_cold mismatch sample did not).
-.nodeset v(xdut.xkeeper.hold)={7*vdd/15}
-
 .control
 save i(v.xload_bp.vsense) i(v.xload_lp.vsense)
 ac dec 1000 1k 1meg
