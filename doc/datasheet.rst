@@ -142,7 +142,7 @@ The sign-off corners are these.
 
 The table below gives every row of the specification at every corner
 at which it is judged. Unless noted, the figures come from the whole
-sign-off run in CI on a clean clone at commit 55926f4, in which the
+sign-off run in CI on a clean clone at commit 66e68aa, in which the
 conveyors, bias_gen and test_switch are simulated from their extracted
 layout (wiring capacitance) and the other blocks from their schematics
 with estimated wire loads. The source column says whether a figure comes

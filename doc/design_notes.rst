@@ -697,3 +697,19 @@ the keeper of this release was not run from a supply ramp.
 The co-simulated logic's en-high operating point reports 91.6 uA at tt
 against 86.9 uA after a 20 us transient, so the deck takes its steady
 supply current from the transient. The cause was not traced.
+
+7.22 Operating points with the hold buffer off
+----------------------------------------------
+
+With en high the hold buffer is off, and its output line is held only by
+leakage. In the first whole run with the replica, one slow_cold mismatch
+sample of br_ac found no operating point (ngspice's transient fallback
+failed too), so notch_mismatch_slow_cold was not measured (CI on a clean
+clone at commit 7effa01). br_ac now gives the line a starting value at
+the vref ratio, as the benches with en low already did, and all ten
+samples are measured. The same starting value in bp_ac made the planted
+copy-ratio fault find no operating point at slow_cold, and its transient
+fallback ran for more than 15 minutes, so bp_ac has none. Driving the
+line while en is high was not done: parked on vref it moved vref by up
+to 22 mV, and parked on vss it would pull sum, A and B down through the
+keepers when en falls, until the buffer has come up.

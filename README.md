@@ -81,7 +81,7 @@ through the electrode's 1 MOhm (364 ms at tt, 355 ms at slow_cold and
 
 Each row of the specification is given below at every corner it is
 judged at. The figures come from the whole sign-off run in CI on a clean
-clone at commit 55926f4 (`.ci/run`, which calls
+clone at commit 66e68aa (`.ci/run`, which calls
 `signoff run signoff/biquad.toml`), with the conveyors, bias_gen and
 test_switch extracted and the other blocks as schematics. signoff labels
 such a mixed netlist "on the schematic". Mismatch rows use the fixed
