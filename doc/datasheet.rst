@@ -554,7 +554,8 @@ each.
    * - bandpass_corners.png
      - the band-pass response at the three corners, the same runs
    * - test_mode_tt.png
-     - node A and done during the test sequence at tt, the CI run
+     - node A and done during the test sequence at tt, the CI run at
+       commit 66e68aa
    * - enable_tt.png
      - the four output currents after en rises at 10 us, tt, the CI run
    * - bp_noise_tt.png

@@ -10,7 +10,8 @@ Each finding below is a failing case of the first plan, with its
 severity, the fix now in the design and the test or run that covers it.
 The result column gives the state of this release, with the conveyors,
 bias_gen and test_switch extracted. Figures at the three corners come
-from the whole sign-off run named in the README's results table (run D).
+from the whole sign-off run named in the README's results table (the
+CI run at commit 66e68aa).
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +30,9 @@ from the whole sign-off run named in the README's results table (run D).
      - cascoded z stages, one residual budget for losses and phase,
        equal stage counts on the copy paths
      - br_ac at every corner (prints gA and gB), notch_mismatch
-     - 42.5 dB at tt, 32.8 dB at slow_cold and 31.0 dB at fast_hot with
-       the cancelling capacitor from node A into x of H (run D);
-       notch_mismatch 38.3 dB to 48.3 dB. gA and gB are 5.0 nS to 11.0 nS
+     - 42.6 dB at tt, 33.0 dB at slow_cold and 30.9 dB at fast_hot with
+       the cancelling capacitor from node A into x of H (CI run);
+       notch_mismatch 35.4 dB to 53.3 dB. gA and gB are 5.0 nS to 11.0 nS
        and 7.0 nS to 21.6 nS. The conveyor's z+ conductance and alpha
        phase miss their own budgets and stay open.
    * - 2
@@ -53,10 +54,10 @@ from the whole sign-off run named in the README's results table (run D).
        outputs, powerdown bench on the logic's cell transistors
      - powerdown at fast_hot with clk and a tone running; planted fault
        bias_startup_left_on
-     - met, 127.6 nA. The planted fault bias_startup_left_on gives
-       19.8 uA and fails the row. The fault clk_ungated is built, but its
-       powerdown run stops with "timestep too small" and gives no
-       figure, so it is listed as not caught.
+     - met, 140.7 nA. The planted fault bias_startup_left_on gives
+       19.9 uA and fails the row, and the fault clk_ungated gives
+       290.5 nA and fails it too, now that no clocked comparator stops
+       its run.
    * - 4
      - The test oscillation started by the enable transient swings node A
        far beyond its range and the count reads 15% low at fast_hot.
@@ -128,7 +129,7 @@ shortest simulation that shows it.
        body capacitance at its body terminal
      - held: 18.4 dB with every body at vss. Fixed by placing the units
        nearest each x end over an n-well on the node that the conveyor
-       follows; 42.5 dB at tt now (run D), and notch at every corner in
+       follows; 42.6 dB at tt now (CI run), and notch at every corner in
        CI.
    * - 2
      - After power-up with en low, the keeper cannot charge the empty
@@ -189,14 +190,15 @@ simulated from their extraction.
    * - 10
      - One test_mode run took about 25 CPU minutes.
      - CPU of each run, whole run under 120 CPU minutes
-     - The ring step is 20 clock cycles, because the loop-close step
-       starts the oscillation; settle stays at 60. A run takes 10 to 13
-       CPU minutes to done. The locked mismatch row runs three samples at
-       each corner, so twelve test_mode runs take most of the whole run,
-       which stays over 120 CPU minutes and is listed. xtrtol stays at
-       1: at 7 the run stopped at 6.3 us, and at 3 the run at tt had a
-       fifth fewer time points but took as long (12.6 against 11.8
-       minutes, both on a loaded machine).
+     - Settle and ring are 40 and 20 clock cycles and one period is
+       skipped, because the loop-close step starts the oscillation, and
+       nothing analog is clocked. A run takes 7.6 to 10.5 CPU minutes
+       to done. The whole run in CI at commit 66e68aa took 102.1 CPU
+       minutes for the rows and 13.9 for the planted faults, 116.0 in
+       all (README, Section 8). xtrtol stays at 1: at 7 the run stopped
+       at 6.3 us, and at 3 the run at tt had a fifth fewer time points
+       but took as long (12.6 against 11.8 minutes, both on a loaded
+       machine).
    * - 11
      - L's x stage sank at most 2.7 uA at slow_cold, and y-to-x
        tracking with R1 on x was 15.7% off at vref - 0.15 V.
@@ -231,9 +233,9 @@ simulated from their extraction.
      - bp_ac at every corner on the extracted core, beside the
        schematic
      - Resistor unit 310.95 um, with the cancelling capacitor on node A.
-       f0 extracted 48.61, 40.32 and 59.51 kHz at tt, slow_cold and
-       fast_hot (run D), against 48.66, 40.34 and 59.57 kHz on the
-       schematic, so 0.79% and 0.82% inside the limits.
+       f0 extracted 48.62, 40.32 and 59.52 kHz at tt, slow_cold and
+       fast_hot (CI run), against 48.66, 40.35 and 59.58 kHz on the
+       schematic, so 0.80% inside the limits at both ends.
    * - 15
      - The summer's follower crossed over near 0.37 MHz into 11 pF;
        the low-pass output was 27 dB short of its ideal rejection at
@@ -250,9 +252,9 @@ simulated from their extraction.
        about 22 dB short of the ideal. The error model traced the notch
        residual at fast_hot to the uncopied x current of L, and a 0.25 pF
        capacitor from node A into x of H cancels it at br. On the
-       extracted core the notch is 42.5 dB at tt, 32.8 dB at slow_cold and
-       31.0 dB at fast_hot (run D), and notch_mismatch_slow_cold gives
-       27.7 dB to 35.8 dB with one sample of ten under 30 dB, which stays
+       extracted core the notch is 42.6 dB at tt, 33.0 dB at slow_cold and
+       30.9 dB at fast_hot (CI run), and notch_mismatch_slow_cold gives
+       29.4 dB to 42.4 dB with one sample of ten under 30 dB, which stays
        listed with its attempts.
    * - 16
      - A test whose oscillator never started left done low for ever,

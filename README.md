@@ -391,44 +391,42 @@ $PDK_ROOT:
 signoff prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in signoff/pending, which CI prints. In the CI run on a clean clone at
-commit cc90d9e (.ci/run, exit 0) the macro's configuration ended in
-SIGNOFF OPEN (1715 s of wall time), do_ccii in SIGNOFF OPEN, and bias_gen
-and test_switch in SIGNOFF PASS. Every figure of the macro's table
-equalled run D's, as in an earlier CI run at commit 5b7d9ba. The planted
-faults bias_startup_left_on (19.8 uA), counter_off_by_one (25 failures)
-and bandpass_copy_ratio (q 2.57 at slow_cold) were caught there, and
-clk_ungated was not (listed). The commit after cc90d9e changes only
-documents and the wording of the open items.
+commit 66e68aa (.ci/run, exit 0) the macro's configuration ended in
+SIGNOFF OPEN, with notch_mismatch_slow_cold and the stretch row
+dynamic_range missed and listed, do_ccii in SIGNOFF OPEN, and bias_gen
+and test_switch in SIGNOFF PASS. The four planted faults of the macro
+were caught there, and the layout fault of do_ccii too. Two earlier CI
+runs of this release are not the record: the one at commit 7effa01
+passed, but one slow_cold sample of br_ac found no operating point
+(design notes, 7.22), and the one at commit 55926f4 was stopped in its
+fault runs for the reason given there. The commits after 66e68aa change
+only documents, plots and the wording of the open items.
 
 ## 8 CPU time
 
-The CPU time of each bench in run D is given below in minutes, as the
-time from the start of each ngspice run or command to its last output.
-Each run is single-threaded, and up to eleven runs shared eight cores
-(run D with eight, and other runs beside it), so the figures are upper
-bounds. The sum is about 178 minutes, above the 120-minute budget of
-the whole run. In the CI run of Section 7 at commit cc90d9e, with eight
-runs on eight cores and nothing beside them, the same sum was about
-121 minutes, 68 of them in test_mode (about 142 in the CI run at commit
-5b7d9ba). The test_mode runs take 85 minutes of it: the runs at
-slow_cold, at fast_hot and in the first sample stop early, and the other
-two samples run the whole 400 us without a count.
+The CPU time of each bench in the CI run at commit 66e68aa is given below
+in minutes, as the time from the start of each ngspice run or command to
+its last output, with eight single-threaded runs on eight cores and
+nothing beside them. The runs of the rows take 102.1 minutes, and those
+of the four planted faults 13.9 more (powerdown twice at fast_hot,
+bp_ac at the three corners and the counter bench), 116.0 in all, under
+the 120-minute budget of the whole run.
 
 | Bench | tt | slow_cold | fast_hot | samples |
 |---|---|---|---|---|
-| bp_ac | 0.25 | 0.33 | 0.18 | 0.35 to 1.40 each (10 at tt) |
-| br_ac | 0.43 | 0.61 | 0.29 | 0.43 to 0.66 each (10 at tt), 0.62 to 0.89 each (10 at slow_cold) |
-| filter_tran | 4.30 | 5.05 | 3.69 | |
-| test_mode | 21.73 | 10.38 (stopped) | 9.45 (stopped) | 9.89 (stopped), 24.51, 25.43 (3 at tt) |
-| enable | 1.39 | 1.40 | 1.29 | 1.42 to 1.90 each (4 at slow_cold) |
-| enable_tone | 2.56 | 2.89 | 2.65 | |
-| supply | 9.08 | | | |
-| powerdown | | | 4.06 | |
-| loop | 0.58 | 0.68 | 0.60 | |
-| bias_start | 1.71 | 1.61 | 2.18 | |
-| model | 1.18 | 1.22 | 0.90 | |
-| counter_sim | 0.01 | | | |
-| counter_flow | 1.95 | | | |
+| bp_ac | 0.20 | 0.30 | 0.17 | 0.17 to 0.23 each (10 at tt) |
+| br_ac | 0.29 | 0.45 | 0.25 | 0.28 to 0.35 each (10 at tt), 0.37 to 1.57 each (10 at slow_cold) |
+| filter_tran | 3.11 | 3.70 | 2.59 | |
+| test_mode | 7.80 | 10.54 | 7.65 | 7.63 to 8.90 each (3 at tt) |
+| enable | 0.88 | 0.94 | 0.78 | 0.93 to 1.57 each (4 at slow_cold) |
+| enable_tone | 1.77 | 1.77 | 1.56 | |
+| supply | 3.09 | | | |
+| powerdown | | | 2.94 | |
+| loop | 0.53 | 0.56 | 0.44 | |
+| bias_start | 1.20 | 1.16 | 1.22 | |
+| model | 0.80 | 3.24 | 0.74 | |
+| counter_sim | 0.00 | | | |
+| counter_flow | 1.73 | | | |
 
 ## 9 What was not run
 
