@@ -192,7 +192,7 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
 
 Each drawn cell has a configuration of its own with one row on the block
 alone, run whole on 2026-12-25 at commit 60182bc and again in the CI run
-of Section 7 (commit cc90d9e) with the same worst and extreme figures.
+of Section 7 (commit 66e68aa) with the same worst and extreme figures.
 Every figure in this table comes from the cell's extraction.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot | Verdict |
@@ -292,7 +292,7 @@ and 30 nm wider at fast_hot: f0 is 40.20 kHz and 59.68 kHz (q 2.089 and
 1.984), both inside the window (commit a543999).
 
 `make responses` writes the four output responses at the three corners
-for the datasheet's plots (commit a543999). `make model-temperature`
+for the datasheet's plots (commit 80cee30). `make model-temperature`
 runs the error model and the filter from 0 C to 70 C at tt (commit
 864e6f3, before the cancelling capacitor, conveyors, bias_gen and
 test_switch extracted): f0 falls from 48.88 kHz to
