@@ -454,7 +454,7 @@ from the sign-off runs of their own configurations.
      - test_switch.png
 
 The five drawn cells of the macro take 76810 um2. The passives take
-141453 um2, made up as follows.
+148084 um2, made up as follows.
 
 .. list-table::
    :header-rows: 1
@@ -478,9 +478,9 @@ The five drawn cells of the macro take 76810 um2. The passives take
    * - Miller nulling resistors
      - rppd, 1 um wide
      - 900
-   * - Bypass capacitors
-     - vref, hold line, logic supply
-     - 16051
+   * - Bypass and compensation capacitors
+     - vref, hold line, hold buffer's gate, logic supply
+     - 22710
 
 8 Error model
 =============

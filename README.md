@@ -226,7 +226,7 @@ wiring capacitances come from the same runs.
 | test_switch | 1652 | 140 | doc/test_switch.png |
 
 The five drawn cells of the macro take 76810 um2. The passives, given
-below as drawn device area from the schematics, take about 0.14 mm2.
+below as drawn device area from the schematics, take about 0.15 mm2.
 
 | Passive | Devices | Area (um2) |
 |---|---|---|
@@ -235,8 +235,8 @@ below as drawn device area from the schematics, take about 0.14 mm2.
 | Cancelling capacitor | one MIM unit, 12.9 um square (0.25 pF) | 166 |
 | Miller capacitors | 3.5 pF in do_ccii_s, 1 pF in each other conveyor | 4333 |
 | Miller nulling resistors | rppd, 1 um wide, 300 um and 3 times 200 um | 900 |
-| Bypass capacitors | vref 20 pF (two MIM), hold line, logic supply decap | 16051 |
-| Total | | 141453 |
+| Bypass and compensation capacitors | vref 20 pF (two MIM), hold line, hold buffer's 10 pF gate capacitor, logic supply decap | 22710 |
+| Total | | 148084 |
 
 The script scripts/own_rules.py measures two of the kit's rules on every
 built GDS: every part of an N+ area outside an n-well within 20 um of a
@@ -304,9 +304,10 @@ three corners (commit 8def503, before the test-count changes of this
 release, which do not touch the conveyors). Each conveyor's second- and
 third-order coefficients come from a tone at f0 on the conveyor as it is
 loaded in the filter. The table compares the band-pass output with
-filter_tran on transistors: at 1 uA from `signoff sim` of the bench, at
-the other levels from a scratch copy of it with the tone level changed
-(not committed). "Beyond" marks a level at which the summer's x stage
+filter_tran on transistors with the drawn cells extracted, at each
+corner: at 1 uA from `signoff sim` of the bench at commit 4d5b0b3, at the
+other levels from a scratch copy of it with the tone level changed (not
+committed). "Beyond" marks a level at which the summer's x stage
 leaves the range of the model's sweep; its x stage takes at most about
 2.0, 1.44 and 2.7 uA peak at tt, slow_cold and fast_hot.
 
