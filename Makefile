@@ -4,16 +4,34 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/biquad.toml
 CORNER  ?= tt
-PYTHON  ?= python3
 export TMPDIR ?= /tmp
+
+# The project's Python packages live in a virtual environment under
+# build/, because a distribution's own Python refuses pip installs. Its
+# bin folder comes first on PATH, so the benches' post scripts and the
+# model bench find NumPy under signoff as well.
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include logic.mk
 
-.PHONY: all build layout extract own-rules filter test signoff counter-flow tracking responses powerup macro-powerup $(MACRO_POWERUP_RUNS) keeper-powerdown crossings $(CROSSING_RUNS) width model-temperature model-thd pictures clean
+.PHONY: all venv build layout extract own-rules filter filter-mismatch test signoff counter-flow tracking responses powerup macro-powerup $(MACRO_POWERUP_RUNS) keeper-powerdown crossings $(CROSSING_RUNS) width model-temperature model-thd pictures clean
 
 all: build
 
-build: logic layout
+build: venv logic layout
+
+# ---------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy==2.2.4 pytest==8.4.2
+	touch $@
 
 # ---------------------------------------------------------------
 # Drawn cells
@@ -45,9 +63,13 @@ own-rules: layout
 # ---------------------------------------------------------------
 # Main job: the filter at typical
 # ---------------------------------------------------------------
+# Nominal devices only. The mismatch samples of the same benches run
+# under filter-mismatch.
 filter: build
-	signoff sim $(CONFIG) bp_ac --corner $(CORNER)
-	signoff sim $(CONFIG) br_ac --corner $(CORNER)
+	signoff sim $(CONFIG) bp_ac br_ac --corner $(CORNER) --samples 0 -j 2
+
+filter-mismatch: build
+	signoff sim $(CONFIG) bp_ac br_ac --corner $(CORNER) --samples 10
 
 # ---------------------------------------------------------------
 # Tests of the project's own measurement code and logic build
