@@ -30,7 +30,7 @@ venv: $(VENV)/.installed
 $(VENV)/.installed:
 	rm -rf $(VENV)
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy==2.2.4 pytest==8.4.2
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy==2.2.4 pytest==8.4.2 klayout==0.30.12
 	touch $@
 
 # ---------------------------------------------------------------
