@@ -52,7 +52,9 @@ XMND  nd    nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=
 * tail from the bias diode, long to curb the drain-induced rise
 XMHT  htail nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pair and load as XM1 to XM4 of do_ccii_s
-XMH1  hd1   hold htail vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* The 0 V source is the loop probe that keeper_loop opens.
+Vhold_probe hold hold_fb 0
+XMH1  hd1   hold_fb htail vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMH2  hg    vref htail vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMH3  hd1   hd1  vdd  vdd  sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMH4  hg    hd1  vdd  vdd  sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -113,11 +115,14 @@ XMG6  run  runb vss vss   sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd
 XMPB  pbias runb vdd vdd  sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMNB  pbias pbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* loop probe, as on the hold buffer
+Vpre_probe sum sum_fb 0
+
 * Error amplifier. The sum-side pair is 4/3 wider, so the regulator
 * stops about 10 mV below vref and the keeper never fights it.
 XMT   ntail pbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA   gate  vref ntail vss sg13_lv_nmos w=3u l=1u ng=3 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XMS   nmir  sum  ntail vss sg13_lv_nmos w=4u l=1u ng=4 as=0.85p ad=0.68p ps=6.7u pd=5.36u
+XMS   nmir  sum_fb ntail vss sg13_lv_nmos w=4u l=1u ng=4 as=0.85p ad=0.68p ps=6.7u pd=5.36u
 XMLD  nmir  nmir vdd vdd  sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLM  gate  nmir vdd vdd  sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMGC  gate  run  vdd vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
