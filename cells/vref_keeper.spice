@@ -58,24 +58,23 @@ XMH1  hd1   hold_fb htail vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=
 XMH2  hg    vref htail vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMH3  hd1   hd1  vdd  vdd  sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMH4  hg    hd1  vdd  vdd  sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* driver in 9 um fingers as XMpx, at 8 times the pair current, which
-* puts it near the summer's driver-to-pair density ratio of 4
-XMHO  hold  hg   vdd  vdd  sg13_lv_pmos w=36u l=2u ng=4 as=12.24p ad=12.24p ps=72.68u pd=72.68u
+* driver in 9 um fingers as XMpx, at 4 times the pair current, which
+* keeps its current density near the summer's. At 8 times (four fingers
+* and four sinks) the loop had 49 deg at fast_hot.
+XMHO  hold  hg   vdd  vdd  sg13_lv_pmos w=18u l=2u ng=2 as=6.12p ad=6.12p ps=36.68u pd=36.68u
 XMHS1 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHS2 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHS3 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHS4 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Driver off while en is high, long so that its leakage stays far below
 * the pair current at fast_hot. hold then drifts to the sinks' leakage
 * level (30 mV at fast_hot), where the nMOS keepers leak about 1 nA
 * from each of A and B. Parking hold on vref instead moved vref by
 * 20 mV.
 XMHC  hg    enb  vdd  vdd  sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* 10 pF on the driver's gate, not a Miller capacitor. Without it the loop
+* 15 pF on the driver's gate, not a Miller capacitor. Without it the loop
 * had 32 deg of margin at fast_hot into the source's 1 MOhm, and a tone
 * at sum swung hg by 0.25 V, so the driver drew 166 nA on average. A
 * Miller capacitor would pass the tone to hg as well.
-XCHG  hg    vdd  cap_cmim w=81.6u l=81.6u
+XCHG  hg    vdd  cap_cmim w=100u l=100u
 * Without a capacitor of its own on hold, keeper_powerup stalled with
 * timestep too small at fast_hot.
 XCHL  hold  vss  cap_cmim w=27u l=27u
