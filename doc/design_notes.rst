@@ -713,3 +713,126 @@ fallback ran for more than 15 minutes, so bp_ac has none. Driving the
 line while en is high was not done: parked on vref it moved vref by up
 to 22 mV, and parked on vss it would pull sum, A and B down through the
 keepers when en falls, until the buffer has come up.
+
+7.23 Hold buffer and precharge loop margins
+-------------------------------------------
+
+The keeper_loop bench opens each loop of vref_keeper at a 0 V probe in
+front of its sensing gate, inside the shipped macro with en low, and
+combines a voltage and a current injection at the probe (Middlebrook's
+double injection). The hold buffer runs with the precharge flag clear.
+The precharge regulator runs with the flag set, once with the charge
+current at its start (vref across the source's 1 MOhm) and once at
+10 nA, near the end of the charge. An operating point holds neither the
+set flag nor the hold driver off, because the hold buffer takes the
+charge current and the flag falls, so these runs park the flag and the
+driver's gate at vdd through 1 Ohm, as they stand in the first
+milliseconds after supply-up.
+
+The hold loop's dominant pole is on the driver's gate. Its second pole
+is at hold, where the source's 1 MOhm meets about 110 pF of sum, A and B
+(near 1.5 kHz at every corner). At fast_hot the bias is high enough that
+the loop crossed over beside that pole, with 48.9 degrees at 1.48 kHz
+(keeper_loop at commit 4affc15, fast_hot). At slow_cold the coupling
+capacitor is the load up to the crossover (0.1 Hz), so the order of the
+poles turns round and the gate capacitor becomes the second pole. The
+attempts are listed in the table below, which gives the hold margin at
+each corner (keeper_loop, signoff sim at the corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold buffer
+     - tt (deg)
+     - slow_cold (deg)
+     - fast_hot (deg)
+   * - 10 pF gate capacitor, driver at 8 times the pair current
+     - 113.7
+     - 76.9
+     - 48.9
+   * - 25 pF, driver at 8 times
+     - not run
+     - 60.7
+     - 66.0
+   * - 10 pF, driver at 4 times
+     - not run
+     - 81.0
+     - 63.9
+   * - 15 pF, driver at 4 times (kept)
+     - 102.7
+     - 76.5
+     - 71.2
+
+A larger gate capacitor alone traded slow_cold against fast_hot. Half
+the driver current lowers the second stage's transconductance, which
+moves the crossover down at both ends. The driver is half as wide as
+well, so its current density and the replica's systematic offset are
+unchanged, and it sinks with two units instead of four. The kept circuit
+crosses over at 659 Hz at fast_hot and at 0.050 Hz at slow_cold
+(commit c1544d2). With it, enable settles in 32.1 us and enable_tone
+in 65.0 us at tt, the hold step is -0.89 mV, and powerdown reads 5.19 nA
+at tt (`signoff sim signoff/biquad.toml enable enable_tone powerdown
+--corner tt`, commit c1544d2). Powerdown at fast_hot was not run.
+
+The precharge regulator has 82.1, 67.5 and 92.9 degrees at the start of
+the charge at tt, slow_cold and fast_hot, crossing over near 1.4 MHz, and
+103 to 108 degrees at 10 nA (commit c1544d2). It needed no change.
+
+Below about 1 Hz both return ratios turn negative. vref moves by 1.3% of
+a dc step at sum at tt, and through the divider's high impedance this
+closes a second path to each amplifier's vref input. With vref driven
+from a source both ratios stay positive down to dc, and above 1 Hz they
+are unchanged, so the margins are read at the crossover as they are.
+
+7.24 Output charge when en falls
+--------------------------------
+
+Every output current rises for a few nanoseconds when en falls. A run
+with en falling at 1 us and 0.2 ns steps (benches/extra/enable_fall.sp
+through scripts/run_extra.sh, extracted conveyors, commit c1544d2) gives
+the charge above the enabled current that reaches each next-stage
+mirror, listed in the table below with the peak current and the whole
+charge that reaches the mirror after the fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - br peak (uA)
+     - br excess (fC)
+     - lp and hp excess (fC)
+     - bp excess (fC)
+     - br after the fall (fC)
+   * - tt
+     - 4.86 from 3.64
+     - 5.39
+     - 3.05 and 3.12
+     - 0.15
+     - 141
+   * - slow_cold
+     - 2.84 from 2.72
+     - 0.34
+     - 2.65 and 2.70
+     - 0.10
+     - 121
+   * - fast_hot
+     - 7.20 from 4.85
+     - 10.39
+     - 3.22 and 3.37
+     - 0.16
+     - 155
+
+enb_a rises about 1.3 ns before en_a falls. The conveyors' power-down
+clamps on enb pull the gates of the nMOS sinks to vss (cgp of z+ fell
+from 0.28 V to 0.01 V within 2 ns in the fast_hot run, and nd of z- is
+clamped the same way), while the pMOS copies and quiescent sources still
+conduct, so the pin current rises. At br the z+ pMOS copies of L and H
+then add more. When en_a falls, XMoffg lifts the driver's gate g, and
+through the copy's gate capacitance it lifts the floating node behind
+the opened switch (psp) from 1.28 V to 1.49 V at fast_hot. That charge
+leaves through the copy into br for about 5 ns. The next stage's mirror
+thus sees at most 2.35 uA above its quiescent current for about 5 ns at
+half height, about 7% more than the 155 fC that it receives after every
+en fall as the output decays. The cure lies in the drawn conveyors (the
+order of the enb clamps and the series switches, or a clamp holding psp
+at vdd), and it was not made in this release.

@@ -122,7 +122,7 @@ def test_worst_precharge_margin_in_either_order(tmp_path, worst):
 
 
 def test_committed_case_reads():
-    # keeper_loop at tt, the first run of the bench
+    # keeper_loop at tt at commit 4affc15, before the hold driver change
     result = run_script(os.path.join(HERE, "cases", "keeper_loop_tt"))
     assert result.returncode == 0, result.stderr
     values = figures(result)
