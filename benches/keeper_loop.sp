@@ -40,13 +40,13 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 * ---------------------------------------------------------------
 * Precharge state
 * ---------------------------------------------------------------
-* After supply-up the hold driver's gate sits at vdd on its 10 pF, and
-* the hold buffer's picoampere tail takes milliseconds or more to pull
-* it down. The precharge runs in that time. An operating point finds
-* neither this state nor the set flag, because the hold buffer would
-* take the charge current and the flag would fall, so the precharge
-* runs park both at vdd through 1 Ohm. In the hold runs the resistors
-* are 1e15 Ohm, far below gmin.
+* After supply-up the hold driver's gate sits at vdd on its capacitor,
+* and the hold buffer's picoampere tail takes milliseconds or more to
+* pull it down. The precharge runs in that time. An operating point
+* finds neither this state nor the set flag, because the hold buffer
+* would take the charge current and the flag would fall, so the
+* precharge runs park both at vdd through 1 Ohm. In the hold runs the
+* resistors are 1e15 Ohm, a conductance below gmin.
 Rpark_gate vdd xdut.xkeeper.hg   {park}
 Rpark_flag vdd xdut.xkeeper.busy {park}
 
