@@ -772,7 +772,8 @@ crosses over at 659 Hz at fast_hot and at 0.050 Hz at slow_cold
 (commit c1544d2). With it, enable settles in 32.1 us and enable_tone
 in 65.0 us at tt, the hold step is -0.89 mV, and powerdown reads 5.19 nA
 at tt (`signoff sim signoff/biquad.toml enable enable_tone powerdown
---corner tt`, commit c1544d2). Powerdown at fast_hot was not run.
+--corner tt`, commit c1544d2), and powerdown reads 116.9 nA at fast_hot
+(same commit).
 
 The precharge regulator has 82.1, 67.5 and 92.9 degrees at the start of
 the charge at tt, slow_cold and fast_hot, crossing over near 1.4 MHz, and
@@ -787,9 +788,9 @@ are unchanged, so the margins are read at the crossover as they are.
 7.24 Output charge when en falls
 --------------------------------
 
-Every output current rises for a few nanoseconds when en falls. A run
+Every output current rose for a few nanoseconds when en fell. A run
 with en falling at 1 us and 0.2 ns steps (benches/extra/enable_fall.sp
-through scripts/run_extra.sh, extracted conveyors, commit c1544d2) gives
+through scripts/run_extra.sh, extracted conveyors, commit c1544d2) gave
 the charge above the enabled current that reaches each next-stage
 mirror, listed in the table below with the peak current and the whole
 charge that reaches the mirror after the fall.
@@ -822,17 +823,61 @@ charge that reaches the mirror after the fall.
      - 0.16
      - 155
 
-enb_a rises about 1.3 ns before en_a falls. The conveyors' power-down
+enb_a rose about 1.3 ns before en_a fell. The conveyors' power-down
 clamps on enb pull the gates of the nMOS sinks to vss (cgp of z+ fell
 from 0.28 V to 0.01 V within 2 ns in the fast_hot run, and nd of z- is
 clamped the same way), while the pMOS copies and quiescent sources still
-conduct, so the pin current rises. At br the z+ pMOS copies of L and H
-then add more. When en_a falls, XMoffg lifts the driver's gate g, and
-through the copy's gate capacitance it lifts the floating node behind
-the opened switch (psp) from 1.28 V to 1.49 V at fast_hot. That charge
-leaves through the copy into br for about 5 ns. The next stage's mirror
-thus sees at most 2.35 uA above its quiescent current for about 5 ns at
-half height, about 7% more than the 155 fC that it receives after every
-en fall as the output decays. The cure lies in the drawn conveyors (the
-order of the enb clamps and the series switches, or a clamp holding psp
-at vdd), and it was not made in this release.
+conducted, so the pin current rose. At br the z+ pMOS copies of L and H
+then added more. When en_a fell, XMoffg lifted the driver's gate g, and
+through the copy's gate capacitance it lifted the node behind the
+opened series switch (psp) from 1.28 V to 1.49 V at fast_hot. That
+charge left through the copy into br for about 5 ns.
+
+Wider devices on the falling-en edge of the enable buffers in
+logic_supply (4 um pMOS into enb_a and 2 um nMOS into en_a) sharpened
+both edges, and br fell only to 7.98 fC at fast_hot, with lp and hp at
+3.63 fC and 3.81 fC. The lift of psp was then the whole spike. The
+buffer now has three stages, so en_a falls one stage before enb_a rises
+and g is lifted while the series switches still tie psp to vdd. The
+charges are listed in the table below (the same deck at each corner,
+working copy of commit e0805e7 with the three-stage buffer).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - br peak (uA)
+     - br excess (fC)
+     - lp and hp excess (fC)
+     - bp excess (fC)
+     - br after the fall (fC)
+   * - tt
+     - 4.21 from 3.64
+     - 1.95
+     - 3.28 and 3.38
+     - 0.12
+     - 121
+   * - slow_cold
+     - 3.07 from 2.72
+     - 0.10
+     - 2.87 and 2.92
+     - 0.10
+     - 107
+   * - fast_hot
+     - 6.19 from 4.85
+     - 4.48
+     - 3.59 and 3.81
+     - 0.12
+     - 131
+
+Now lp and hp rise while their z- sinks are off and the quiescent
+sources wait for enb_a, to 12.1 uA from 7.0 uA at fast_hot, for 0.5 ns
+at half height. The next stage's mirror sees at most 4.5 fC above its
+enabled current at any pin (br at fast_hot, 3.4 ns at half height),
+against 53 fC to 131 fC that reaches it after every en fall as the
+output decays. With en low the third stage's
+nMOS adds its leakage to the power-down current.
+The three-stage buffer raises powerdown at fast_hot to 118.3 nA. With it
+enable settles in 32.1 us, enable_tone in 65.0 us and supply reads
+87.3 uA at tt (`signoff sim`, working copy of commit e0805e7 with the
+buffer).
