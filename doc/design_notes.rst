@@ -773,7 +773,9 @@ crosses over at 659 Hz at fast_hot and at 0.050 Hz at slow_cold
 in 65.0 us at tt, the hold step is -0.89 mV, and powerdown reads 5.19 nA
 at tt (`signoff sim signoff/biquad.toml enable enable_tone powerdown
 --corner tt`, commit c1544d2), and powerdown reads 116.9 nA at fast_hot
-(same commit).
+(same commit). At commit 0020c21 enable settles in 40.1 us at slow_cold
+with a hold step of 1.45 mV, and in 22.5 us at fast_hot with -2.90 mV,
+against -2.73 mV with the earlier driver in the same deck.
 
 The precharge regulator has 82.1, 67.5 and 92.9 degrees at the start of
 the charge at tt, slow_cold and fast_hot, crossing over near 1.4 MHz, and
