@@ -70,10 +70,13 @@ XMHS2 hold  nd   vss  vss  sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=
 * from each of A and B. Parking hold on vref instead moved vref by
 * 20 mV.
 XMHC  hg    enb  vdd  vdd  sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* 15 pF on the driver's gate, not a Miller capacitor. Without it the loop
-* had 32 deg of margin at fast_hot into the source's 1 MOhm, and a tone
-* at sum swung hg by 0.25 V, so the driver drew 166 nA on average. A
-* Miller capacitor would pass the tone to hg as well.
+* 15 pF on the driver's gate, not a Miller capacitor, sets the dominant
+* pole at fast_hot. The next is at hold, where the source's 1 MOhm meets
+* about 110 pF of sum, A and B. With 10 pF the loop had 64 deg at
+* fast_hot, and 25 pF cost slow_cold, where the coupling capacitor is
+* the load and this gate gives the second pole. Without the capacitor
+* a tone at sum swung hg by 0.25 V, so the driver drew 166 nA on
+* average. A Miller capacitor would pass the tone to hg as well.
 XCHG  hg    vdd  cap_cmim w=100u l=100u
 * Without a capacitor of its own on hold, keeper_powerup stalled with
 * timestep too small at fast_hot.
