@@ -35,15 +35,22 @@ Xkeeper en_a enb_a vref iin nodea nodeb vdd vss vref_keeper
 * ---------------------------------------------------------------
 * Three fixed-size variants: the summer drives the 11 pF of the input
 * source and pad, B runs at the band-pass current, L and H share one.
-*                 y     x    xs   zp    zm7   zm1
-Xsummer           vref  iin  iin  nodeb hx    hx
+*                 y     x    xs    zp    zm7   zm1
+Xsummer           vref  iin  xs_s  nodeb hx    hx
 + en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_s
-Xbandpass         nodeb xb   xb   nodea b7    bp
+Xbandpass         nodeb xb   xs_b  nodea b7    bp
 + en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_b
-Xlowpass          nodea xl   xl   br    lp    lp
+Xlowpass          nodea xl   xs_l  br    lp    lp
 + en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_lh
-Xhighpass         vref  hx   hx   br    hp    hp
+Xhighpass         vref  hx   xs_h  br    hp    hp
 + en_a enb_a vbn vbp vcn vcp vdd vss do_ccii_lh
+
+* Follower loop probes. Each closes x to xs at 0 V, and the loop bench
+* injects at them to open the follower with its loads in place.
+Vloop_s xs_s iin 0
+Vloop_b xs_b xb  0
+Vloop_l xs_l xl  0
+Vloop_h xs_h hx  0
 
 * L's z+ copy misses the current into the capacitance on its x, which
 * leaves a quadrature residual at br. The same current, taken from node
