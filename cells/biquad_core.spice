@@ -56,7 +56,11 @@ Vloop_h xs_h hx  0
 * leaves a quadrature residual at br. The same current, taken from node
 * A into x of H, reaches br through H's z+ copy with the opposite sign.
 * 0.25 pF brings fast_hot over 30 dB; more costs slow_cold over mismatch.
-XCn nodea hx cap_cmim w=12.9u l=12.9u
+* Alone on hx it took 11 deg of the high-pass follower's margin at
+* fast_hot. The 200 kOhm in series hides it above about 3 MHz and turns
+* it by only 0.9 deg at f0.
+XCn  nodea cn cap_cmim w=12.9u l=12.9u
+XRn  cn    hx vss rppd w=1u l=770u
 
 * test loop changeover and negative-damping leg
 Xtest b7 bp iin nodeb vref loop_close close en_a vbn vdd vss test_switch

@@ -26,7 +26,7 @@ PEAK_A = 1e-6
 # Netlist pieces
 # ---------------------------------------------------------------
 PASSIVE_PORTS = ("xl", "xb", "iin", "nodea", "nodeb", "hx", "vss")
-PASSIVE_GROUPS = ("XR1_", "XR2_", "XC1_", "XC2_", "XCn")
+PASSIVE_GROUPS = ("XR1_", "XR2_", "XC1_", "XC2_", "XCn", "XRn")
 LOADED_NODES = ("xl", "xb", "nodea", "nodeb")
 
 # The kick part of C1 has its lower plate on the loop-close line, which
@@ -55,7 +55,7 @@ def passives(core_text):
     for line in kept:
         if line.startswith("X"):
             nodes = line.split()[1:-3] if "rppd" in line else line.split()[1:3]
-            stray = [node for node in nodes if node not in PASSIVE_PORTS and not re.fullmatch(r"r[12]_\d+", node)]
+            stray = [node for node in nodes if node not in PASSIVE_PORTS and not re.fullmatch(r"r[12]_\d+|cn", node)]
             if stray:
                 raise ModelError(f"{CORE.name}: {line.split()[0]} reaches {stray}, outside the passives")
     return "\n".join([f".subckt passives {' '.join(PASSIVE_PORTS)}", *kept, ".ends passives"])

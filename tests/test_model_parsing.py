@@ -192,8 +192,8 @@ def test_passives_of_the_core():
         text = run.passives(handle.read())
     lines = text.splitlines()
     assert lines[0] == ".subckt passives xl xb iin nodea nodeb hx vss"
-    count = {group: sum(line.startswith(group) for line in lines) for group in ("XR1_", "XR2_", "XC1_", "XC2_", "XCn")}
-    assert count == {"XR1_": 6, "XR2_": 12, "XC1_": 11, "XC2_": 20, "XCn": 1}
+    count = {group: sum(line.startswith(group) for line in lines) for group in ("XR1_", "XR2_", "XC1_", "XC2_", "XCn", "XRn")}
+    assert count == {"XR1_": 6, "XR2_": 12, "XC1_": 11, "XC2_": 20, "XCn": 1, "XRn": 1}
     kick = [line for line in lines if line.startswith("XC1_k")]
     assert kick and kick[0].split()[1:3] == ["nodea", "vss"]
     wires = sorted(line.split()[0] for line in lines if line.startswith("XCw_"))
@@ -208,13 +208,14 @@ XR1_2 r1_1 iin vss rppd w=10u l=runit_l
 XR2_1 xb iin nodeb rppd w=10u l=runit_l
 XC1_1 nodea vss cap_cmim w=cunit l=cunit
 XC2_1 nodeb vss cap_cmim w=cunit l=cunit
-XCn nodea hx cap_cmim w=12.9u l=12.9u
+XCn nodea cn cap_cmim w=12.9u l=12.9u
+XRn cn hx vss rppd w=1u l=770u
 .ends biquad_core
 """
 
 
 def test_passives_of_a_small_core():
-    assert len(run.passives(CORE).splitlines()) == 2 + 8
+    assert len(run.passives(CORE).splitlines()) == 2 + 9
 
 
 def test_kick_capacitor_lands_on_vss():
