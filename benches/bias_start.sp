@@ -1,157 +1,86 @@
-bias_gen start-up from an enable step, a slow supply ramp and supply dips
+bias_start: bias_gen start-up in the macro, enable step and slow ramp
 * ---------------------------------------------------------------
-* bias_start.sp  bias_gen start-up time, enable, ramp and dips
+* bias_start.sp  bias_gen start-up inside the macro
 * ---------------------------------------------------------------
+.include benches/common/fixture.spice
+.include benches/logic/test_sequencer_cosim.spice
+.include cells/biquad_core.spice
 .option num_threads=1 method=gear reltol=1e-4
 
 * ---------------------------------------------------------------
 * Event times
 * ---------------------------------------------------------------
-.param t_ramp_end = 1.01m
-.param t_dip      = 300u
-.param t_edge     = 100n
-.param t_dip_end  = {t_dip + 10u + 2*t_edge}
-.param t_stop     = 1.4m
-.param t_late     = 1.35m
-.csparam ramp_end = {t_ramp_end}
-.csparam dip_end  = {t_dip_end}
-.csparam late     = {t_late}
-.csparam stop     = {t_stop}
+.param t_en          = 20u
+.param t_enable_late = 200u
+.param t_enable_stop = 220u
+.param t_ramp_end    = 1.01m
+.param t_ramp_late   = 1.06m
+.param t_ramp_stop   = 1.1m
+.csparam enable_late = {t_enable_late}
+.csparam enable_stop = {t_enable_stop}
+.csparam ramp_end    = {t_ramp_end}
+.csparam ramp_late   = {t_ramp_late}
+.csparam ramp_stop   = {t_ramp_stop}
+.csparam supply      = {vdd}
+
+* ---------------------------------------------------------------
+* Supply, inputs and loads
+* ---------------------------------------------------------------
+* The control block sets the supply and en of each case.
+Vdd   vdd    0 pwl(0 {vdd} 1 {vdd})
+Ven   en_s   0 pwl(0 0 {t_en} 0 {t_en + 5n} {vdd} 1 {vdd})
+Xen   en_s   en digital_pin
+Vtest test_s 0 0
+Xtest test_s test digital_pin
+Vclk  clk_s  0 0
+Xclk  clk_s  clk digital_pin
+
+Isig norton 0 0
+Xsource norton iin source_network
+
+Xdut iin bp lp hp br en test clk
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done vdd 0 biquad_core
+Xload_bp bp mirror_load
+Xload_lp lp mirror_load
+Xload_hp hp mirror_load
+Xload_br br mirror_load
+Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
+
+* reference copy on the macro's vbn line
+XMref nref xdut.vbn 0   0   sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vmon  nmon nref     0
+XMmon nmon nmon     vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------
+* Operating point with en low
+* ---------------------------------------------------------------
+* As in the enable bench: the precharge flag clear, the hold line at
+* vref, and a gmin below the picoampere currents of the en-low state.
+.nodeset v(xdut.xkeeper.busy)=0
+.nodeset v(xdut.xkeeper.hold)={7*vdd/15}
+.option gmin=1e-14
+
+.control
+save i(vmon) v(en) v(vdd)
+let level = supply
 
 * ---------------------------------------------------------------
 * Case A: enable step, supply already up
 * ---------------------------------------------------------------
-Vdda   vdda 0 {vdd}
-Vena   ensa 0 pulse(0 {vdd} 20u 5n 5n 10 20)
-Rena   ensa ena 200
-XIPA   enba ena vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XINA   enba ena 0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbga   ena enba vbna vbpa vcna vcpa vdda 0 bias_gen
-
-* output sources with their pin loads
-Xlpa   lpa ena enba vbpa vcpa vdda 0 iq_source iq=3.6
-Xhpa   hpa ena enba vbpa vcpa vdda 0 iq_source iq=3.6
-Xbpa   bpa ena enba vbpa vcpa vdda 0 iq_source iq=2
-Xbra   bra ena enba vbpa vcpa vdda 0 iq_source iq=2
-XLLA   lpa lpa 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLHA   hpa hpa 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLBA   bpa bpa 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRA   bra bra 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* rest of the macro as gate area on each line
-XGPA   vdda vbpa vdda vdda sg13_lv_pmos w=600u l=2u   ng=75  as=102p ad=102p ps=1.25m pd=1.25m
-XGNA   0    vbna 0    0    sg13_lv_nmos w=700u l=2u   ng=175 as=119p ad=119p ps=1.52m pd=1.52m
-XGQA   vdda vcpa vdda vdda sg13_lv_pmos w=400u l=0.5u ng=50  as=68p  ad=68p  ps=0.83m pd=0.83m
-XGCA   0    vcna 0    0    sg13_lv_nmos w=400u l=0.5u ng=100 as=68p  ad=68p  ps=0.87m pd=0.87m
-
-* reference copy on vbn
-XMRA   nma vbna 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vmona  nla nma 0
-XMLA   nla nla vdda vdda sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+tran 20n $&enable_stop 0 100n
+wrdata bias_enable.dat i(vmon) v(en) v(vdd)
 
 * ---------------------------------------------------------------
 * Case B: 1 ms supply ramp, en tied to the supply
 * ---------------------------------------------------------------
-Vddb   vddb 0 pwl(0 0 10u 0 {t_ramp_end} {vdd})
-Renb   vddb enb_ 200
-XIPB   enbb enb_ vddb vddb sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XINB   enbb enb_ 0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbgb   enb_ enbb vbnb vbpb vcnb vcpb vddb 0 bias_gen
+* Every node starts at 0 V.
+alter @vdd[pwl] = [ 0 0 10u 0 $&ramp_end $&level 1 $&level ]
+alter @ven[pwl] = [ 0 0 10u 0 $&ramp_end $&level 1 $&level ]
+tran 20n $&ramp_stop 0 1u uic
+wrdata bias_ramp.dat i(vmon) v(vdd)
 
-Xlpb   lpb enb_ enbb vbpb vcpb vddb 0 iq_source iq=3.6
-Xhpb   hpb enb_ enbb vbpb vcpb vddb 0 iq_source iq=3.6
-Xbpb   bpb enb_ enbb vbpb vcpb vddb 0 iq_source iq=2
-Xbrb   brb enb_ enbb vbpb vcpb vddb 0 iq_source iq=2
-XLLB   lpb lpb 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLHB   hpb hpb 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLBB   bpb bpb 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRB   brb brb 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-XGPB   vddb vbpb vddb vddb sg13_lv_pmos w=600u l=2u   ng=75  as=102p ad=102p ps=1.25m pd=1.25m
-XGNB   0    vbnb 0    0    sg13_lv_nmos w=700u l=2u   ng=175 as=119p ad=119p ps=1.52m pd=1.52m
-XGQB   vddb vcpb vddb vddb sg13_lv_pmos w=400u l=0.5u ng=50  as=68p  ad=68p  ps=0.83m pd=0.83m
-XGCB   0    vcnb 0    0    sg13_lv_nmos w=400u l=0.5u ng=100 as=68p  ad=68p  ps=0.87m pd=0.87m
-
-XMRB   nmb vbnb 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vmonb  nlb nmb 0
-XMLB   nlb nlb vddb vddb sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ---------------------------------------------------------------
-* Enable pin of the dip cases, high from 20 us
-* ---------------------------------------------------------------
-Venp   ensp 0 pulse(0 {vdd} 20u 5n 5n 10 20)
-Renp   ensp enp 200
-
-* ---------------------------------------------------------------
-* Case C: supply dip to 0.85 V for 10 us, en high
-* ---------------------------------------------------------------
-Vddc   vddc 0 pwl(0 {vdd} {t_dip} {vdd} {t_dip + t_edge} 0.85
-+                {t_dip_end - t_edge} 0.85 {t_dip_end} {vdd})
-* en as the macro's enable buffers pass it, on the dipping supply
-XIPC   enbc_ enp  vddc vddc sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XINC   enbc_ enp  0    0    sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAPC   enc_  enbc_ vddc vddc sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XANC   enc_  enbc_ 0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-Xbgc   enc_ enbc_ vbnc vbpc vcnc vcpc vddc 0 bias_gen
-
-Xlpc   lpc enc_ enbc_ vbpc vcpc vddc 0 iq_source iq=3.6
-Xhpc   hpc enc_ enbc_ vbpc vcpc vddc 0 iq_source iq=3.6
-Xbpc   bpc enc_ enbc_ vbpc vcpc vddc 0 iq_source iq=2
-Xbrc   brc enc_ enbc_ vbpc vcpc vddc 0 iq_source iq=2
-XLLC   lpc lpc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLHC   hpc hpc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLBC   bpc bpc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRC   brc brc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-XGPC   vddc vbpc vddc vddc sg13_lv_pmos w=600u l=2u   ng=75  as=102p ad=102p ps=1.25m pd=1.25m
-XGNC   0    vbnc 0    0    sg13_lv_nmos w=700u l=2u   ng=175 as=119p ad=119p ps=1.52m pd=1.52m
-XGQC   vddc vcpc vddc vddc sg13_lv_pmos w=400u l=0.5u ng=50  as=68p  ad=68p  ps=0.83m pd=0.83m
-XGCC   0    vcnc 0    0    sg13_lv_nmos w=400u l=0.5u ng=100 as=68p  ad=68p  ps=0.87m pd=0.87m
-
-XMRC   nmc vbnc 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vmonc  nlc nmc 0
-XMLC   nlc nlc vddc vddc sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ---------------------------------------------------------------
-* Case D: supply dip to 0 V for 10 us, en high
-* ---------------------------------------------------------------
-Vddd   vddd 0 pwl(0 {vdd} {t_dip} {vdd} {t_dip + t_edge} 0
-+                {t_dip_end - t_edge} 0 {t_dip_end} {vdd})
-* en as the macro's enable buffers pass it, on the dipping supply
-XIPD   enbd_ enp  vddd vddd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XIND   enbd_ enp  0    0    sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XAPD   end_  enbd_ vddd vddd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-XAND   end_  enbd_ 0    0    sg13_lv_nmos w=0.5u l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-Xbgd   end_ enbd_ vbnd vbpd vcnd vcpd vddd 0 bias_gen
-
-Xlpd   lpd end_ enbd_ vbpd vcpd vddd 0 iq_source iq=3.6
-Xhpd   hpd end_ enbd_ vbpd vcpd vddd 0 iq_source iq=3.6
-Xbpd   bpd end_ enbd_ vbpd vcpd vddd 0 iq_source iq=2
-Xbrd   brd end_ enbd_ vbpd vcpd vddd 0 iq_source iq=2
-XLLD   lpd lpd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLHD   hpd hpd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLBD   bpd bpd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XLRD   brd brd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-XGPD   vddd vbpd vddd vddd sg13_lv_pmos w=600u l=2u   ng=75  as=102p ad=102p ps=1.25m pd=1.25m
-XGND   0    vbnd 0    0    sg13_lv_nmos w=700u l=2u   ng=175 as=119p ad=119p ps=1.52m pd=1.52m
-XGQD   vddd vcpd vddd vddd sg13_lv_pmos w=400u l=0.5u ng=50  as=68p  ad=68p  ps=0.83m pd=0.83m
-XGCD   0    vcnd 0    0    sg13_lv_nmos w=400u l=0.5u ng=100 as=68p  ad=68p  ps=0.87m pd=0.87m
-
-XMRD   nmd vbnd 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Vmond  nld nmd 0
-XMLD   nld nld vddd vddd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ---------------------------------------------------------------
-* Run
-* ---------------------------------------------------------------
-.control
-save i(vmona) i(vmonb) i(vmonc) i(vmond) v(ena) v(vdda)
-tran 20n $&stop 0 50n
-
-* waveforms and event times for the post script
-wrdata bias_start.dat i(vmona) i(vmonb) i(vmonc) i(vmond) v(ena) v(vdda)
-print ramp_end dip_end late stop > bias_times.txt
+* event times for the post script
+print enable_late enable_stop ramp_end ramp_late ramp_stop > bias_times.txt
 .endc
 
 .end

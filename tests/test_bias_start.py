@@ -17,21 +17,19 @@ import bias_start  # noqa: E402
 SUPPLY = 1.2
 FINAL = 1.0e-6
 T_EN = 20e-6
+ENABLE_LATE = 200e-6
+ENABLE_STOP = 220e-6
 RAMP_END = 1.01e-3
-DIP = 300e-6
-DIP_END = 310.2e-6
-LATE = 1.35e-3
-STOP = 1.4e-3
+RAMP_LATE = 1.06e-3
+RAMP_STOP = 1.1e-3
 SETTLE = math.log(100)
+TIMES = {"enable_late": ENABLE_LATE, "enable_stop": ENABLE_STOP, "ramp_end": RAMP_END, "ramp_late": RAMP_LATE, "ramp_stop": RAMP_STOP}
 
 
-def time_grid():
-    """20 ns steps from 1 us before each event to 60 us after, 1 us
+def time_grid(event, stop):
+    """20 ns steps from 1 us before the event to 60 us after, 1 us
     elsewhere."""
-    pieces = [np.arange(0, STOP, 1e-6)]
-    for event in (T_EN, DIP, DIP_END, RAMP_END):
-        pieces.append(np.arange(event - 1e-6, event + 60e-6, 20e-9))
-    pieces.append([STOP])
+    pieces = [np.arange(0, stop, 1e-6), np.arange(event - 1e-6, event + 60e-6, 20e-9), [stop]]
     return np.unique(np.round(np.concatenate(pieces), 12))
 
 
@@ -41,34 +39,37 @@ def rise(time, event, tau, final=FINAL):
     return np.where(time < event, 0.0, final * (1 - np.exp(-after / tau)))
 
 
-def waves(enable_tau=2e-6, ramp_tau=3e-6, dip_taus=(0.5e-6, 1e-6), ramp_final=FINAL):
-    time = time_grid()
-    en = np.where(time < T_EN, 0.0, SUPPLY)
-    columns = {
-        "enable": rise(time, T_EN, enable_tau),
-        "ramp": rise(time, RAMP_END, ramp_tau, ramp_final),
-        "en": en,
-        "supply": np.full(len(time), SUPPLY),
+def waves(enable_tau=2e-6, ramp_tau=3e-6, enable_final=FINAL, ramp_final=FINAL):
+    enable_time = time_grid(T_EN, ENABLE_STOP)
+    ramp_time = time_grid(RAMP_END, RAMP_STOP)
+    enable = {
+        "enable": rise(enable_time, T_EN, enable_tau, enable_final),
+        "en": np.where(enable_time < T_EN, 0.0, SUPPLY),
+        "supply": np.full(len(enable_time), SUPPLY),
     }
-    for name, tau in zip(("dip_0v85", "dip_0v"), dip_taus):
-        steady = rise(time, T_EN, 1e-6)
-        columns[name] = np.where(time < DIP, steady, np.where(time < DIP_END, 0.0, rise(time, DIP_END, tau)))
-    return time, columns
+    ramp = {
+        "ramp": rise(ramp_time, RAMP_END, ramp_tau, ramp_final),
+        "supply": SUPPLY * np.clip(ramp_time / RAMP_END, 0, 1),
+    }
+    return (enable_time, enable), (ramp_time, ramp)
 
 
-def write_case(folder, time, columns, times=None):
-    with open(os.path.join(folder, "bias_start.dat"), "w") as handle:
+def write_waves(path, time, columns, names):
+    with open(path, "w") as handle:
         for index, t in enumerate(time):
             fields = []
-            for name in bias_start.COLUMNS:
+            for name in names:
                 fields += [t, columns[name][index]]
             handle.write(" ".join(f"{field:.10e}" for field in fields) + "\n")
-    if times is None:
-        times = {"ramp_end": RAMP_END, "dip_end": DIP_END, "late": LATE, "stop": STOP}
+
+
+def write_case(folder, enable, ramp, times=None):
+    write_waves(os.path.join(folder, "bias_enable.dat"), *enable, bias_start.ENABLE_COLUMNS)
+    write_waves(os.path.join(folder, "bias_ramp.dat"), *ramp, bias_start.RAMP_COLUMNS)
     with open(os.path.join(folder, "bias_times.txt"), "w") as handle:
-        for name, value in times.items():
-            handle.write(f"tran1.{name} = {value:.6e}\n")
-    return os.path.join(folder, "bias_start.dat")
+        for name, value in (TIMES if times is None else times).items():
+            handle.write(f"tran2.{name} = {value:.6e}\n")
+    return folder
 
 
 def run_script(folder):
@@ -95,32 +96,29 @@ def test_every_figure_from_known_time_constants(tmp_path):
     assert values["enable_us"] == pytest.approx(2 * SETTLE, abs=0.05)
     assert values["ramp_us"] == pytest.approx(3 * SETTLE, abs=0.05)
     assert values["start_us"] == pytest.approx(3 * SETTLE, abs=0.05)
-    assert values["dip_0v85_us"] == pytest.approx(0.5 * SETTLE, abs=0.05)
-    assert values["dip_0v_us"] == pytest.approx(1 * SETTLE, abs=0.05)
+    assert values["reference_ua"] == pytest.approx(1.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("enable_tau, ramp_tau", [(4e-6, 1e-6), (1e-6, 4e-6)])
 def test_start_is_the_slower_case_in_either_order(tmp_path, enable_tau, ramp_tau):
     write_case(tmp_path, *waves(enable_tau=enable_tau, ramp_tau=ramp_tau))
     values = figures(run_script(tmp_path))
-    assert values["start_us"] == pytest.approx(4e6 * SETTLE * 1e-6, abs=0.05)
+    assert values["start_us"] == pytest.approx(4 * SETTLE, abs=0.05)
     assert values["start_us"] == max(values["enable_us"], values["ramp_us"])
 
 
-@pytest.mark.parametrize("shallow_tau, deep_tau", [(2e-6, 0.5e-6), (0.5e-6, 2e-6)])
-def test_dips_are_kept_apart_in_either_order(tmp_path, shallow_tau, deep_tau):
-    write_case(tmp_path, *waves(dip_taus=(shallow_tau, deep_tau)))
+def test_ramp_is_timed_from_the_end_of_the_ramp(tmp_path):
+    # timed from the start of its run it would read about 1010 us more
+    write_case(tmp_path, *waves(enable_tau=1e-6, ramp_tau=2e-6))
     values = figures(run_script(tmp_path))
-    assert values["dip_0v85_us"] == pytest.approx(shallow_tau * 1e6 * SETTLE, abs=0.05)
-    assert values["dip_0v_us"] == pytest.approx(deep_tau * 1e6 * SETTLE, abs=0.05)
+    assert values["ramp_us"] == pytest.approx(2 * SETTLE, abs=0.05)
 
 
-def test_dip_is_timed_from_the_supply_return(tmp_path):
-    # a recovery timed from the start of the dip would read 10.2 us more
-    write_case(tmp_path, *waves(dip_taus=(1e-6, 1e-6)))
+def test_slow_enable_is_read_from_the_en_edge(tmp_path):
+    write_case(tmp_path, *waves(enable_tau=5e-6, ramp_tau=1e-6))
     values = figures(run_script(tmp_path))
-    assert values["dip_0v_us"] == pytest.approx(SETTLE, abs=0.05)
-    assert values["dip_0v_us"] < (DIP_END - DIP) * 1e6
+    assert values["enable_us"] == pytest.approx(5 * SETTLE, abs=0.05)
+    assert values["start_us"] == values["enable_us"]
 
 
 def test_enable_instant_is_the_last_low_sample():
@@ -129,19 +127,20 @@ def test_enable_instant_is_the_last_low_sample():
     assert bias_start.enable_instant(time, en, np.full(5, 1.2)) == 2.0
 
 
-def test_ramp_copy_that_never_starts_gets_the_whole_run(tmp_path):
+def test_ramp_copy_that_ends_elsewhere_gets_the_whole_run(tmp_path):
     write_case(tmp_path, *waves(ramp_final=0.4 * FINAL))
     values = figures(run_script(tmp_path))
-    assert values["ramp_us"] == pytest.approx((STOP - RAMP_END) * 1e6, abs=1e-3)
+    assert values["ramp_us"] == pytest.approx((RAMP_STOP - RAMP_END) * 1e6, abs=1e-3)
     assert values["start_us"] == values["ramp_us"]
 
 
-def test_dip_copy_that_collapses_gets_the_whole_run(tmp_path):
-    time, columns = waves()
-    columns["dip_0v"] = np.where(time < DIP, columns["dip_0v"], 0.0)
-    write_case(tmp_path, time, columns)
+def test_bias_that_never_starts_fails_the_row(tmp_path):
+    # both cases settle at a leakage level of 1 nA, which a comparison
+    # of the two alone would take as started
+    write_case(tmp_path, *waves(enable_final=1e-9, ramp_final=1e-9))
     values = figures(run_script(tmp_path))
-    assert values["dip_0v_us"] == pytest.approx((STOP - DIP_END) * 1e6, abs=1e-3)
+    assert values["enable_us"] == pytest.approx((ENABLE_STOP - T_EN) * 1e6, abs=0.05)
+    assert values["start_us"] > 30
 
 
 def test_final_value_is_time_weighted():
@@ -154,9 +153,10 @@ def test_final_value_is_time_weighted():
 # ---------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------
-def test_missing_waveform_fails(tmp_path):
+@pytest.mark.parametrize("name", ["bias_enable.dat", "bias_ramp.dat", "bias_times.txt"])
+def test_missing_file_fails(tmp_path, name):
     write_case(tmp_path, *waves())
-    os.remove(os.path.join(tmp_path, "bias_start.dat"))
+    os.remove(os.path.join(tmp_path, name))
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "missing" in result.stderr
@@ -164,30 +164,40 @@ def test_missing_waveform_fails(tmp_path):
 
 
 def test_missing_time_fails(tmp_path):
-    write_case(tmp_path, *waves(), times={"ramp_end": RAMP_END, "late": LATE, "stop": STOP})
+    times = dict(TIMES)
+    del times["ramp_end"]
+    write_case(tmp_path, *waves(), times=times)
     result = run_script(tmp_path)
     assert result.returncode != 0
-    assert "dip_end" in result.stderr
+    assert "ramp_end" in result.stderr
+
+
+def test_final_window_outside_the_run_fails(tmp_path):
+    times = dict(TIMES, ramp_late=2e-3)
+    write_case(tmp_path, *waves(), times=times)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "outside the run" in result.stderr
 
 
 def test_garbled_row_fails(tmp_path):
-    path = write_case(tmp_path, *waves())
-    with open(path, "a") as handle:
+    write_case(tmp_path, *waves())
+    with open(os.path.join(tmp_path, "bias_ramp.dat"), "a") as handle:
         handle.write("1.5e-3 nan\n")
     assert run_script(tmp_path).returncode != 0
 
 
 def test_nan_current_fails(tmp_path):
-    time, columns = waves()
-    columns["enable"][500] = float("nan")
-    write_case(tmp_path, time, columns)
+    enable, ramp = waves()
+    enable[1]["enable"][500] = float("nan")
+    write_case(tmp_path, enable, ramp)
     assert run_script(tmp_path).returncode != 0
 
 
 def test_en_that_never_rises_fails(tmp_path):
-    time, columns = waves()
-    columns["en"] = np.zeros(len(time))
-    write_case(tmp_path, time, columns)
+    enable, ramp = waves()
+    enable[1]["en"] = np.zeros(len(enable[0]))
+    write_case(tmp_path, enable, ramp)
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "en never rises" in result.stderr

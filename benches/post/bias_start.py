@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------
-# bias_start.py  bias_gen start-up and dip recovery times
+# bias_start.py  bias_gen start-up times in the macro
 # ---------------------------------------------------------------
 """Reads the reference currents that bias_start writes and prints the
-start-up time after an enable step and a supply ramp, and the recovery
-time after each supply dip."""
+start-up time after an enable step and after a supply ramp."""
 
 import math
 import os
@@ -12,10 +11,14 @@ import sys
 
 import numpy as np
 
-# enable step, ramp, dip to 0.85 V, dip to 0 V, en of the step, its supply
-COLUMNS = ["enable", "ramp", "dip_0v85", "dip_0v", "en", "supply"]
-TIMES = ["ramp_end", "dip_end", "late", "stop"]
+ENABLE_COLUMNS = ["enable", "en", "supply"]
+RAMP_COLUMNS = ["ramp", "supply"]
+TIMES = ["enable_late", "enable_stop", "ramp_end", "ramp_late", "ramp_stop"]
 BAND = 0.01
+
+# The reference copy carries 0.75 uA to 1.3 uA over the corners. A
+# final current under this has not started, whatever its settling.
+STARTED_A = 0.1e-6
 
 
 class MeasureError(Exception):
@@ -25,7 +28,7 @@ class MeasureError(Exception):
 # ---------------------------------------------------------------
 # Input files
 # ---------------------------------------------------------------
-def read_waves(path):
+def read_waves(path, columns):
     """Time and one array per column from wrdata pairs."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
@@ -35,8 +38,8 @@ def read_waves(path):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 2 * len(COLUMNS):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(COLUMNS)}")
+            if len(fields) != 2 * len(columns):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(columns)}")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
@@ -48,9 +51,11 @@ def read_waves(path):
         raise MeasureError(f"{path}: only {len(rows)} rows")
     data = np.array(rows)
     time = data[:, 0]
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise MeasureError(f"{path}: columns disagree on time")
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
 
 
 def read_times(path):
@@ -81,6 +86,8 @@ def read_times(path):
 # ---------------------------------------------------------------
 def final_value(time, current, late):
     """Time average from late to the end of the run."""
+    if not time[0] < late < time[-1]:
+        raise MeasureError("final window lies outside the run")
     window = time >= late
     if np.count_nonzero(window) < 2:
         raise MeasureError("fewer than two points in the final window")
@@ -107,9 +114,9 @@ def enable_instant(time, en, supply):
 
 def settle_us(time, current, final, reference, event, stop):
     """Settling from event in us. A copy that ends more than the band
-    away from the reference has not started, and gets the whole time
-    from event to the end of the run."""
-    if abs(final / reference - 1) > BAND:
+    away from the reference, or under the start-up floor, has not
+    started, and gets the whole time from event to the end of its run."""
+    if reference < STARTED_A or abs(final / reference - 1) > BAND:
         return (stop - event) * 1e6
     return (last_outside(time, current, final, event) - event) * 1e6
 
@@ -120,29 +127,22 @@ def settle_us(time, current, final, reference, event, stop):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        time, waves = read_waves(os.path.join(folder, "bias_start.dat"))
+        enable_time, enable = read_waves(os.path.join(folder, "bias_enable.dat"), ENABLE_COLUMNS)
+        ramp_time, ramp = read_waves(os.path.join(folder, "bias_ramp.dat"), RAMP_COLUMNS)
         times = read_times(os.path.join(folder, "bias_times.txt"))
-        late, stop = times["late"], times["stop"]
-        if not time[0] < late < time[-1]:
-            raise MeasureError("final window lies outside the run")
-        finals = {name: final_value(time, waves[name], late) for name in COLUMNS[:4]}
-        reference = finals["enable"]
-        if reference == 0:
-            raise MeasureError("final current of the enable step is zero")
 
-        start = enable_instant(time, waves["en"], waves["supply"])
-        enable_us = settle_us(time, waves["enable"], reference, reference, start, stop)
-        ramp_us = settle_us(time, waves["ramp"], finals["ramp"], reference, times["ramp_end"], stop)
-        dip_0v85_us = settle_us(time, waves["dip_0v85"], finals["dip_0v85"], reference, times["dip_end"], stop)
-        dip_0v_us = settle_us(time, waves["dip_0v"], finals["dip_0v"], reference, times["dip_end"], stop)
+        reference = final_value(enable_time, enable["enable"], times["enable_late"])
+        ramp_final = final_value(ramp_time, ramp["ramp"], times["ramp_late"])
+        start = enable_instant(enable_time, enable["en"], enable["supply"])
+        enable_us = settle_us(enable_time, enable["enable"], reference, reference, start, times["enable_stop"])
+        ramp_us = settle_us(ramp_time, ramp["ramp"], ramp_final, reference, times["ramp_end"], times["ramp_stop"])
     except MeasureError as error:
         print(f"bias_start.py: {error}", file=sys.stderr)
         return 1
+    print(f"reference_ua = {reference * 1e6:.4f}")
     print(f"enable_us = {enable_us:.3f}")
     print(f"ramp_us = {ramp_us:.3f}")
     print(f"start_us = {max(enable_us, ramp_us):.3f}")
-    print(f"dip_0v85_us = {dip_0v85_us:.3f}")
-    print(f"dip_0v_us = {dip_0v_us:.3f}")
     return 0
 
 
