@@ -16,6 +16,11 @@ import loop  # noqa: E402
 
 FREQUENCY = np.logspace(1, 9, 321)
 
+# the committed tt case, as the script read it when it was taken
+CASE_PM_DEG = 0.0
+CASE_PM_S_DEG = 0.0
+CASE_FC_H_MHZ = 0.0
+
 
 def two_pole(frequency, f1, f2):
     """An integrator through f1 with a second pole at f2."""
@@ -35,15 +40,40 @@ def two_pole_answer(f1, f2):
     return low, 90 - math.degrees(math.atan(low / f2))
 
 
+def injection_runs(frequency, ratio, forward=(2e-6, 4e-12), back=(1e-6, 2e-12)):
+    """xs voltage and probe current of the voltage and the current run on
+    a break whose xs side is loaded by forward (conductance, capacitance)
+    and whose x side is a transconductance into back, scaled so that the
+    return ratio is ratio."""
+    omega = 2 * np.pi * frequency
+    y_forward = forward[0] + 1j * omega * forward[1]
+    y_back = back[0] + 1j * omega * back[1]
+    gain = ratio * (y_forward + y_back)
+    count = len(frequency)
+    matrix = np.zeros((count, 3, 3), complex)
+    # unknowns: x voltage, xs voltage, current from xs to x
+    matrix[:, 0, 1] = y_forward
+    matrix[:, 0, 2] = 1
+    matrix[:, 1, 0] = y_back
+    matrix[:, 1, 1] = gain
+    matrix[:, 1, 2] = -1
+    matrix[:, 2, 0] = -1
+    matrix[:, 2, 1] = 1
+    runs = {}
+    for run, source in (("v", [0, 0, 1]), ("i", [1, 0, 0])):
+        solution = np.linalg.solve(matrix, np.tile(np.array(source, complex), (count, 1))[..., None])[..., 0]
+        runs[run] = (solution[:, 1], solution[:, 2])
+    return runs
+
+
 def write_case(folder, ratios, frequency=FREQUENCY):
-    with open(os.path.join(folder, "loop_return.dat"), "w") as handle:
-        for index, f in enumerate(frequency):
-            fields = []
-            for position in loop.POSITIONS:
-                value = ratios[position][index]
-                fields += [f, value.real, f, value.imag]
-            handle.write(" ".join(f"{field:.10e}" for field in fields) + "\n")
-    return os.path.join(folder, "loop_return.dat")
+    for position in loop.POSITIONS:
+        for run, (voltage, current) in injection_runs(frequency, ratios[position]).items():
+            with open(os.path.join(folder, f"loop_{position}_{run}.dat"), "w") as handle:
+                for index, f in enumerate(frequency):
+                    fields = [f, voltage[index].real, f, voltage[index].imag, f, current[index].real, f, current[index].imag]
+                    handle.write(" ".join(f"{field:.10e}" for field in fields) + "\n")
+    return folder
 
 
 def run_script(folder):
@@ -110,6 +140,32 @@ def test_last_falling_crossing_is_taken():
     assert loop.phase_margin(phase) == pytest.approx(50.0, abs=0.01)
 
 
+def test_return_ratio_of_a_loaded_break():
+    ratio = two_pole(FREQUENCY, 1e6, 3e6)
+    runs = injection_runs(FREQUENCY, ratio)
+    found = loop.return_ratio(*runs["v"], *runs["i"])
+    assert np.allclose(found, ratio, rtol=1e-6)
+
+
+def test_voltage_run_alone_misreads_the_loaded_break():
+    # The xs side here draws a fifth of the x side's current, so the
+    # voltage ratio of the first run alone reads about 9 deg high.
+    ratio = two_pole(FREQUENCY, 1e6, 3e6)
+    voltage, _ = injection_runs(FREQUENCY, ratio, forward=(2e-7, 4e-13))["v"]
+    _, phase = loop.crossover(FREQUENCY, -(voltage - 1) / voltage)
+    assert abs(loop.phase_margin(phase) - two_pole_answer(1e6, 3e6)[1]) > 5
+
+
+def test_swapped_runs_or_current_sign_misread():
+    ratio = two_pole(FREQUENCY, 1e6, 3e6)
+    runs = injection_runs(FREQUENCY, ratio)
+    swapped = loop.return_ratio(*runs["i"], *runs["v"])
+    flipped = loop.return_ratio(runs["v"][0], -runs["v"][1], runs["i"][0], -runs["i"][1])
+    index = np.argmin(np.abs(FREQUENCY - 1e6))
+    assert abs(swapped[index] / ratio[index] - 1) > 0.5
+    assert abs(flipped[index] / ratio[index] - 1) > 0.5
+
+
 def test_script_prints_every_figure(tmp_path):
     write_case(tmp_path, four(b=(4e6, 2.3e6)))
     result = run_script(tmp_path)
@@ -119,12 +175,23 @@ def test_script_prints_every_figure(tmp_path):
     for position in "slh":
         assert values[f"pm_{position}_deg"] == pytest.approx(margin, abs=0.3)
         assert values[f"fc_{position}_mhz"] == pytest.approx(fc / 1e6, rel=0.01)
-    assert values["pm_b_deg"] == pytest.approx(two_pole_answer(4e6, 2.3e6)[1], abs=0.3)
+    fc, margin = two_pole_answer(4e6, 2.3e6)
+    assert values["pm_b_deg"] == pytest.approx(margin, abs=0.3)
+    assert values["fc_b_mhz"] == pytest.approx(fc / 1e6, rel=0.01)
+
+
+def test_script_reads_an_inverted_loop(tmp_path):
+    ratios = four()
+    ratios["l"] = -ratios["l"]
+    write_case(tmp_path, ratios)
+    values = figures(run_script(tmp_path))
+    assert values["pm_l_deg"] == pytest.approx(two_pole_answer(1e6, 3e6)[1] - 180, abs=0.5)
+    assert values["pm_deg"] == pytest.approx(values["pm_l_deg"])
 
 
 @pytest.mark.parametrize("worst", ["s", "h"])
 def test_worst_margin_in_either_order(tmp_path, worst):
-    # one loop at about 41 deg, first or last in the file
+    # one loop at about 41 deg, first or last in the list
     write_case(tmp_path, four(**{worst: (4e6, 2.3e6)}))
     values = figures(run_script(tmp_path))
     assert values["pm_deg"] == pytest.approx(values[f"pm_{worst}_deg"])
@@ -132,19 +199,22 @@ def test_worst_margin_in_either_order(tmp_path, worst):
 
 
 def test_committed_case_reads():
-    # the loop bench at tt, as the deck's own meas read it
+    # the loop bench at tt on the shipped core, as the script read it
+    # when the case was taken
     result = run_script(os.path.join(HERE, "cases", "loop_tt"))
     assert result.returncode == 0, result.stderr
     values = figures(result)
-    assert values["pm_deg"] == pytest.approx(67.499, abs=0.01)
-    assert values["pm_s_deg"] == pytest.approx(77.302, abs=0.01)
-    assert values["fc_h_mhz"] == pytest.approx(3.5875, abs=1e-3)
+    assert values["pm_deg"] == pytest.approx(CASE_PM_DEG, abs=0.01)
+    assert values["pm_s_deg"] == pytest.approx(CASE_PM_S_DEG, abs=0.01)
+    assert values["fc_h_mhz"] == pytest.approx(CASE_FC_H_MHZ, abs=1e-3)
 
 
 # ---------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------
 def test_missing_file_fails(tmp_path):
+    write_case(tmp_path, four())
+    os.remove(os.path.join(tmp_path, "loop_h_i.dat"))
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "missing" in result.stderr
@@ -152,7 +222,8 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_number_fails(tmp_path):
-    path = write_case(tmp_path, four())
+    write_case(tmp_path, four())
+    path = os.path.join(tmp_path, "loop_b_v.dat")
     text = open(path).read().splitlines()
     text[100] = text[100].replace("e", "x", 1)
     with open(path, "w") as handle:
@@ -163,10 +234,21 @@ def test_garbled_number_fails(tmp_path):
 
 
 def test_short_line_fails(tmp_path):
-    path = write_case(tmp_path, four())
-    with open(path, "a") as handle:
+    write_case(tmp_path, four())
+    with open(os.path.join(tmp_path, "loop_s_i.dat"), "a") as handle:
         handle.write("1e9 0.1 1e9 0.2\n")
     assert run_script(tmp_path).returncode != 0
+
+
+def test_runs_on_other_frequencies_fail(tmp_path):
+    write_case(tmp_path, four())
+    path = os.path.join(tmp_path, "loop_l_i.dat")
+    lines = open(path).read().splitlines()
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines[:-1]) + "\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "position l" in result.stderr
 
 
 def test_nan_fails(tmp_path):

@@ -16,7 +16,7 @@ RAMP_COLUMNS = ["ramp", "supply"]
 TIMES = ["enable_late", "enable_stop", "ramp_end", "ramp_late", "ramp_stop"]
 BAND = 0.01
 
-# The reference copy carries 0.75 uA to 1.3 uA over the corners. A
+# The reference copy carries 0.83 uA to 1.76 uA over the corners. A
 # final current under this has not started, whatever its settling.
 STARTED_A = 0.1e-6
 

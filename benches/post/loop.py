@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------
-# loop.py  follower phase margin from the return ratios
+# loop.py  follower phase margin from double injection
 # ---------------------------------------------------------------
-"""Reads the four return ratios that loop writes and prints the
-crossover and phase margin of each follower and the worst margin."""
+"""Combines the voltage and current injection runs that loop writes for
+each follower into its return ratio, and prints the crossover and phase
+margin of each follower and the worst margin."""
 
 import math
 import os
@@ -12,6 +13,7 @@ import sys
 import numpy as np
 
 POSITIONS = ["s", "b", "l", "h"]
+RUNS = ["v", "i"]
 
 
 class MeasureError(Exception):
@@ -19,22 +21,21 @@ class MeasureError(Exception):
 
 
 # ---------------------------------------------------------------
-# Input file
+# Input files
 # ---------------------------------------------------------------
-def read_return(path):
-    """Frequency and one complex return ratio for each position, from
-    wrdata pairs in the order real, imaginary per position."""
+def read_run(path):
+    """Frequency, xs voltage and probe current of one injection run, from
+    wrdata pairs in the order real and imaginary voltage, then current."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
-    columns = 4 * len(POSITIONS)
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != columns:
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            if len(fields) != 8:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected 8")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
@@ -50,10 +51,31 @@ def read_return(path):
         raise MeasureError(f"{path}: columns disagree on frequency")
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency does not increase")
-    ratios = {}
-    for index, position in enumerate(POSITIONS):
-        ratios[position] = data[:, 4 * index + 1] + 1j * data[:, 4 * index + 3]
-    return frequency, ratios
+    voltage = data[:, 1] + 1j * data[:, 3]
+    current = data[:, 5] + 1j * data[:, 7]
+    return frequency, voltage, current
+
+
+def read_position(folder, position):
+    """Frequency and return ratio of one follower from its two runs."""
+    runs = {run: read_run(os.path.join(folder, f"loop_{position}_{run}.dat")) for run in RUNS}
+    frequency = runs["v"][0]
+    if len(runs["i"][0]) != len(frequency) or np.any(runs["i"][0] != frequency):
+        raise MeasureError("the two runs disagree on frequency")
+    return frequency, return_ratio(*runs["v"][1:], *runs["i"][1:])
+
+
+# ---------------------------------------------------------------
+# Return ratio
+# ---------------------------------------------------------------
+def return_ratio(v_voltage, v_current, i_voltage, i_current):
+    """Tian's combination of the two runs. The voltage run has 1 V in
+    series at the probe, the current run 1 A into the xs side. Voltages
+    are taken on the xs side, and the probe current flows from xs to x."""
+    crossed = 2 * (v_current * i_voltage - v_voltage * i_current) + v_voltage + i_current
+    if np.any(crossed == 0) or np.any(crossed == 1):
+        raise MeasureError("runs give no return ratio")
+    return -1 / (1 - 1 / crossed)
 
 
 # ---------------------------------------------------------------
@@ -61,8 +83,8 @@ def read_return(path):
 # ---------------------------------------------------------------
 def crossover(frequency, ratio):
     """Last falling 0 dB crossing and the phase there, both linear in
-    frequency between points as ngspice's meas reads them. The phase is
-    unwrapped from the first point, as cph gives it."""
+    frequency between points. The phase is unwrapped from the first
+    point."""
     if np.any(ratio == 0):
         raise MeasureError("return ratio is zero")
     gain_db = 20 * np.log10(np.abs(ratio))
@@ -88,13 +110,13 @@ def phase_margin(phase_deg):
 # ---------------------------------------------------------------
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    margins = {}
+    crossings = {}
     try:
-        frequency, ratios = read_return(os.path.join(folder, "loop_return.dat"))
-        margins = {}
-        crossings = {}
         for position in POSITIONS:
             try:
-                fc, phase = crossover(frequency, ratios[position])
+                frequency, ratio = read_position(folder, position)
+                fc, phase = crossover(frequency, ratio)
             except MeasureError as error:
                 raise MeasureError(f"position {position}: {error}")
             crossings[position] = fc
