@@ -17,9 +17,9 @@ import loop  # noqa: E402
 FREQUENCY = np.logspace(1, 9, 321)
 
 # the committed tt case, as the script read it when it was taken
-CASE_PM_DEG = 0.0
-CASE_PM_S_DEG = 0.0
-CASE_FC_H_MHZ = 0.0
+CASE_PM_DEG = 65.4334
+CASE_PM_S_DEG = 77.2161
+CASE_FC_H_MHZ = 3.02495
 
 
 def two_pole(frequency, f1, f2):
