@@ -713,3 +713,140 @@ fallback ran for more than 15 minutes, so bp_ac has none. Driving the
 line while en is high was not done: parked on vref it moved vref by up
 to 22 mV, and parked on vss it would pull sum, A and B down through the
 keepers when en falls, until the buffer has come up.
+
+7.23 Follower loops in the shipped core
+---------------------------------------
+
+The loop bench ran on a copy of the filter network that no longer
+matched the core: the resistor unit of an earlier f0 centring, no
+cancelling capacitor on x of H, resistor bodies at vss, and no keeper,
+test switch or comparator. Each follower is now probed inside
+biquad_core by a 0 V source between x and xs (Vloop_s, Vloop_b, Vloop_l
+and Vloop_h), and the bench opens one loop at a time by Tian's double
+injection: one ac run with 1 V in series at the probe and one with 1 A
+into the xs side. Both sides of the break stay loaded as in the
+product.
+
+The first run on the shipped core gave the margins below (`signoff sim
+signoff/biquad.toml loop`, deck and core of commit 38dd795).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower
+     - tt (deg)
+     - slow_cold (deg)
+     - fast_hot (deg)
+   * - summer
+     - 77.2
+     - 84.3
+     - 70.4
+   * - band-pass
+     - 65.4
+     - 68.7
+     - 61.6
+   * - low-pass
+     - 74.5
+     - 77.6
+     - 70.1
+   * - high-pass
+     - 68.2
+     - 74.6
+     - 58.1
+
+The high-pass follower missed 60 degrees at fast_hot. Its x is hx,
+which carries the 0.25 pF cancelling capacitor from node A (Section
+7.12), and node A is an ac ground at the crossover near 4.5 MHz. With
+the capacitor left out the margin was 69.4 degrees. A 200 kOhm rppd
+resistor in series with the capacitor (w = 1 um, l = 770 um) hides it
+above about 3 MHz and turns the cancelling current by only about 0.9
+degrees at f0. With 100 kOhm the margin was 63.1 degrees, with 200 kOhm
+66.1 and with 400 kOhm 65.7, and the resistor's body at vss or at node A
+made no difference (scratch runs of the high-pass loop alone at
+fast_hot). The notch went from 30.94 dB to 30.85 dB at fast_hot and from
+33.02 dB to 33.13 dB at slow_cold (br_ac, working copy of commit
+b8533e4, and the same deck without the resistor).
+
+The probe sources change the path of the operating-point search. With
+the probes alone, bp_ac at slow_cold fell back on the transient
+operating point (70.8 s of CPU against 25.1 s for the same deck without
+them, f0 unchanged at 40.322 kHz). With the series resistor as well it
+converged by gmin stepping again (20.9 s). The loop bench repeats the
+operating point in each of its eight ac runs, and at slow_cold each one
+fell back on the transient operating point (8 min 44 s in all) until the
+filter nodes and the four xs nodes were started at vref. On this
+release's core bp_ac at slow_cold and br_ac at the three corners
+converge by gmin stepping. The other benches were not checked.
+
+The margins with the resistor in place are given below (`signoff sim
+signoff/biquad.toml loop`, commit 327f2d7 at tt and commit 56a3fc5 at
+slow_cold and fast_hot, which carry the same circuit and deck). The
+band-pass follower at fast_hot has the least margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Follower
+     - tt (deg)
+     - slow_cold (deg)
+     - fast_hot (deg)
+   * - summer
+     - 77.2
+     - 84.4
+     - 70.5
+   * - band-pass
+     - 65.4
+     - 68.7
+     - 61.6
+   * - low-pass
+     - 74.5
+     - 77.7
+     - 70.2
+   * - high-pass
+     - 73.9
+     - 77.6
+     - 66.1
+
+7.24 Bias start-up in the macro
+-------------------------------
+
+bias_start loaded bias_gen with four quiescent sources at the first
+cut's currents (3.6, 3.6, 2 and 2 uA against 4.5, 4.5, 2.5 and 4 uA) and
+the rest of the macro as gate area on each line. It now runs the whole
+macro and reads the reference current through a copy on the macro's vbn
+line. A deck with two macros, one for each case, ended in a
+segmentation fault after the operating point, with a warning of a
+duplicate value in the second co-simulated sequencer. The enable step
+and the 1 ms supply ramp are therefore two transients of one macro in
+turn. The two supply dips of the block bench (to 0.85 V and to 0 V for
+10 us) are no longer run.
+
+In the enable case a bias that never starts settles at the leakage
+level, and the old script took that level as its reference, so the case
+read as settled. The script now takes a final reference current under
+0.1 uA as not started.
+
+The macro runs give the start-up times below (`signoff sim
+signoff/biquad.toml bias_start`, deck of commit f24de60). In the ramp
+case the reference current follows the supply and lies within 1% of its
+final value when the ramp ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference (uA)
+     - Enable step (us)
+     - Supply ramp (us)
+   * - tt
+     - 1.214
+     - 2.95
+     - 0
+   * - slow_cold
+     - 0.832
+     - 3.92
+     - 0
+   * - fast_hot
+     - 1.760
+     - 2.29
+     - 0
