@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------
 import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -164,6 +165,27 @@ def test_swapped_runs_or_current_sign_misread():
     index = np.argmin(np.abs(FREQUENCY - 1e6))
     assert abs(swapped[index] / ratio[index] - 1) > 0.5
     assert abs(flipped[index] / ratio[index] - 1) > 0.5
+
+
+def toy_ratio(frequency):
+    """Return ratio of the toy loop deck in the test cases."""
+    s = 2j * np.pi * frequency
+    return 1e-3 / ((1 + s * 10e-9) * (20e-6 + s * 3e-12))
+
+
+def test_simulated_toy_loop_reads_its_return_ratio(tmp_path):
+    # ngspice's own signs for the probe current and the injections
+    folder = os.path.join(HERE, "cases", "loop_toy")
+    for position in loop.POSITIONS:
+        for run in loop.RUNS:
+            shutil.copy(os.path.join(folder, f"loop_s_{run}.dat"), os.path.join(tmp_path, f"loop_{position}_{run}.dat"))
+    frequency, ratio = loop.read_position(tmp_path, "h")
+    assert np.allclose(ratio, toy_ratio(frequency), rtol=1e-5)
+    fc, phase = loop.crossover(frequency, toy_ratio(frequency))
+    values = figures(run_script(tmp_path))
+    assert values["pm_deg"] == pytest.approx(32.82, abs=0.05)
+    assert values["pm_deg"] == pytest.approx(loop.phase_margin(phase), abs=0.01)
+    assert values["fc_s_mhz"] == pytest.approx(fc / 1e6, rel=1e-3)
 
 
 def test_script_prints_every_figure(tmp_path):
