@@ -44,6 +44,14 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 * It also let no en-low operating point converge there.
 .option gmin=1e-14
 
+* Without a start at vref for the filter nodes, one operating point at
+* slow_cold fell back on the transient search, about 1.5 CPU minutes.
+.param vref_start = {7*vdd/15}
+.nodeset v(iin)={vref_start} v(xdut.nodea)={vref_start} v(xdut.nodeb)={vref_start}
+.nodeset v(xdut.xb)={vref_start} v(xdut.xl)={vref_start} v(xdut.hx)={vref_start}
+.nodeset v(xdut.xs_s)={vref_start} v(xdut.xs_b)={vref_start}
+.nodeset v(xdut.xs_l)={vref_start} v(xdut.xs_h)={vref_start}
+
 .control
 save i(v.xload_bp.vsense) i(v.xload_lp.vsense) i(v.xload_hp.vsense) i(v.xload_br.vsense) v(iin)
 let supply = @vdd[dc]

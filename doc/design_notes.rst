@@ -774,9 +774,21 @@ them, f0 unchanged at 40.322 kHz). With the series resistor as well it
 converged by gmin stepping again (20.9 s). The loop bench repeats the
 operating point in each of its eight ac runs, and at slow_cold each one
 fell back on the transient operating point (8 min 44 s in all) until the
-filter nodes and the four xs nodes were started at vref. On this
-release's core bp_ac at slow_cold and br_ac at the three corners
-converge by gmin stepping. The other benches were not checked.
+filter nodes and the four xs nodes were started at vref.
+
+With the probes and the resistor together, enable and enable_tone at
+slow_cold fell back on the transient operating point as well (139 s and
+176 s of CPU against 53 s and 96 s on the core without either), though
+each change alone did not. The model bench took 402 s at slow_cold
+against 194 s in the CI run at commit 66e68aa, because its filter deck
+fell back in each of its analyses. These three decks now start the filter nodes at
+vref in the same way, and then converge by gmin stepping: enable in
+59 s with a settling time of 45.20 us against 45.19 us, enable_tone in
+102 s, and the model bench in 52 s with the same figures. enable at
+fast_hot is unchanged at 49 s. bp_ac and filter_tran at slow_cold, br_ac
+at the three corners, powerdown at fast_hot and supply at tt converge
+by gmin stepping without it. test_mode, the mismatch samples and the
+crossings were not checked.
 
 The margins with the resistor in place are given below (`signoff sim
 signoff/biquad.toml loop`, commit 327f2d7 at tt and commit 56a3fc5 at
