@@ -765,7 +765,9 @@ degrees at f0. With 100 kOhm the margin was 63.1 degrees, with 200 kOhm
 made no difference (scratch runs of the high-pass loop alone at
 fast_hot). The notch went from 30.94 dB to 30.85 dB at fast_hot and from
 33.02 dB to 33.13 dB at slow_cold (br_ac, working copy of commit
-b8533e4, and the same deck without the resistor).
+b8533e4, and the same deck without the resistor). Over the ten
+slow_cold mismatch samples it is 29.47 dB to 42.69 dB with one sample
+under 30 dB, as before (br_ac at commit 5be57ed).
 
 The probe sources change the path of the operating-point search. With
 the probes alone, bp_ac at slow_cold fell back on the transient
@@ -787,8 +789,9 @@ vref in the same way, and then converge by gmin stepping: enable in
 102 s, and the model bench in 52 s with the same figures. enable at
 fast_hot is unchanged at 49 s. bp_ac and filter_tran at slow_cold, br_ac
 at the three corners, powerdown at fast_hot and supply at tt converge
-by gmin stepping without it. test_mode, the mismatch samples and the
-crossings were not checked.
+by gmin stepping without it, and so do the four slow_cold mismatch
+samples of enable (settling 38.1 us to 46.6 us). test_mode, the other
+mismatch samples and the crossings were not checked.
 
 The margins with the resistor in place are given below (`signoff sim
 signoff/biquad.toml loop`, commit 327f2d7 at tt and commit 56a3fc5 at
