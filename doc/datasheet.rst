@@ -454,7 +454,7 @@ from the sign-off runs of their own configurations.
      - test_switch.png
 
 The five drawn cells of the macro take 76810 um2. The passives take
-148084 um2, made up as follows.
+152195 um2, made up as follows.
 
 .. list-table::
    :header-rows: 1
@@ -469,9 +469,10 @@ The five drawn cells of the macro take 76810 um2. The passives take
      - 30 MIM units of 3.2 pF, 46.19 um square; one C1 unit split into
        36.50 um and 28.28 um squares (2.0 pF and the 1.2 pF kick part)
      - 64004
-   * - Cancelling capacitor
-     - one MIM unit, 12.9 um square (0.25 pF)
-     - 166
+   * - Cancelling capacitor and its series resistor
+     - one MIM unit, 12.9 um square (0.25 pF), and one rppd unit, 1 um
+       by 770 um (about 200 kOhm)
+     - 936
    * - Miller capacitors
      - 3.5 pF in do_ccii_s, 1 pF in each other conveyor
      - 4333
@@ -479,8 +480,8 @@ The five drawn cells of the macro take 76810 um2. The passives take
      - rppd, 1 um wide
      - 900
    * - Bypass and compensation capacitors
-     - vref, hold line, hold buffer's gate, logic supply
-     - 22710
+     - vref, hold line, hold buffer's gate (15 pF), logic supply
+     - 26051
 
 8 Error model
 =============

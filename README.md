@@ -226,17 +226,17 @@ wiring capacitances come from the same runs.
 | test_switch | 1652 | 140 | doc/test_switch.png |
 
 The five drawn cells of the macro take 76810 um2. The passives, given
-below as drawn device area from the schematics, take about 0.15 mm2.
+below as drawn device area from the schematics, take about 0.152 mm2.
 
 | Passive | Devices | Area (um2) |
 |---|---|---|
 | R1 and R2 | 18 rppd units, 10 um by 310.95 um | 55971 |
 | C1 and C2 | 30 MIM units of 3.2 pF, 46.19 um square; one C1 unit split into 36.50 um and 28.28 um squares (2.0 pF and the 1.2 pF kick part) | 64004 |
-| Cancelling capacitor | one MIM unit, 12.9 um square (0.25 pF) | 166 |
+| Cancelling capacitor and its series resistor | one MIM unit, 12.9 um square (0.25 pF), and one rppd unit, 1 um by 770 um (about 200 kOhm) | 936 |
 | Miller capacitors | 3.5 pF in do_ccii_s, 1 pF in each other conveyor | 4333 |
 | Miller nulling resistors | rppd, 1 um wide, 300 um and 3 times 200 um | 900 |
-| Bypass and compensation capacitors | vref 20 pF (two MIM), hold line, hold buffer's 10 pF gate capacitor, logic supply decap | 22710 |
-| Total | | 148084 |
+| Bypass and compensation capacitors | vref 20 pF (two MIM), hold line, hold buffer's 15 pF gate capacitor, logic supply decap | 26051 |
+| Total | | 152195 |
 
 The script scripts/own_rules.py measures two of the kit's rules on every
 built GDS: every part of an N+ area outside an n-well within 20 um of a
