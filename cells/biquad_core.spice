@@ -21,8 +21,10 @@ Xsequencer clkg rst_n test cmp loop_close cmp_clk_en
 + count_in0 count_in1 count_in2 count_in3 count_in4 count_in5 count_in6 count_in7 count_in8 count_in9 done_in
 + vddl vss test_sequencer
 
-* test comparator, on while the sequencer counts (cmp_clk_en)
-Xcomparator cmp_clk_en nodea vref cmp vbn vddl vss test_comparator
+* comparator clock gate, open while the sequencer counts (cmp_clk_en)
+Xcmpgate clkg cmp_clk_en cmp_clk vddl vss cmp_clock_gate
+
+Xcomparator cmp_clk nodea vref cmp vddl vss strongarm
 
 * ---------------------------------------------------------------
 * Bias and references

@@ -15,13 +15,15 @@ set_clock_uncertainty -hold  0.05 [get_clocks clk]
 # ---------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------
-# cmp comes from a continuous-time comparator and is synchronised inside
-# the block, so its input delay only places it in the timing report.
-# test and rst_n come from the tester and the delayed reset. The outputs
-# drive the test switches, the comparator's enable and the tester. Every
-# port is given a fifth of the period outside the block, far more than
-# the switches need. Minimum delays of zero check hold against a change
-# right at the edge.
+# cmp comes from the comparator's output latch, which decides after the
+# rising edge, and is synchronised inside the block. test and rst_n come
+# from the tester and the delayed reset. The outputs drive the test
+# switches, the comparator clock gate and the tester. Every port is
+# given a fifth of the period outside the block, far more than the
+# comparator and the switches need. cmp_clk_en is launched on the
+# falling edge and must reach the clock gate before the next rising
+# one, which the same budget covers. Minimum delays of zero check hold
+# against a change right at the edge.
 set inputs  [all_inputs -no_clocks]
 set outputs [all_outputs]
 

@@ -116,10 +116,10 @@ module test_sequencer (
     end
 
     // ---------------------------------------------------------------
-    // Comparator enable
+    // Comparator clock enable
     // ---------------------------------------------------------------
-    // The continuous-time comparator is powered only while the count
-    // runs. Its output reaches the count through cmp_meta and cmp_sync.
+    // Changed while clk is low, so the static gate after it passes
+    // whole clock pulses only.
     always @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             gate_open <= 1'b0;

@@ -82,7 +82,7 @@ module test_sequencer_reset_tb;
         #(30 * CLOCK_NS)  check("settling");
         #(40 * CLOCK_NS)  check("loop closed");
         oscillating = 1'b1;
-        #(100 * CLOCK_NS) check("comparator on");
+        #(100 * CLOCK_NS) check("comparator clock running");
         #(60 * CLOCK_NS)  check("counting");
         #(200 * CLOCK_NS) check("count done");
 
