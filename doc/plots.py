@@ -56,7 +56,7 @@ def responses(folders):
 
 def test_mode(folder):
     """Node A swing and done during the test sequence."""
-    time, (node_a, vref, done) = columns(pathlib.Path(folder) / "test_wave.dat", 3)
+    time, (node_a, vref, done, _clock) = columns(pathlib.Path(folder) / "test_wave.dat", 4)
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.2), dpi=110)
     upper.plot(time * 1e6, (node_a - vref) * 1e3, linewidth=0.6)
     upper.set(ylabel="node A - vref (mV)")
