@@ -24,7 +24,7 @@ Xsequencer clkg rst_n test cmp loop_close cmp_clk_en
 * comparator clock gate, open while the sequencer counts (cmp_clk_en)
 Xcmpgate clkg cmp_clk_en cmp_clk vddl vss cmp_clock_gate
 
-Xcomparator cmp_clk nodea vref cmp vddl vss strongarm
+Xcomparator cmp_clk cmp_clk_en nodea vref cmp vddl vss strongarm
 
 * ---------------------------------------------------------------
 * Bias and references

@@ -2,7 +2,7 @@
 * strongarm.spice  clocked comparator with output latch
 * ---------------------------------------------------------------
 
-.subckt strongarm clk inp inn out vdd vss
+.subckt strongarm clk enable inp inn out vdd vss
 
 * ---------------------------------------------------------------
 * Input pair and tail
@@ -60,4 +60,16 @@ XMlb_p outb out  vdd  vdd sg13_lv_pmos w=0.3u  l=0.5u  as=0.102p ad=0.102p ps=1.
 XMlb_n outb out  vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMset  outb ia   vss  vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XMrst  out  ib   vss  vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* ---------------------------------------------------------------
+* Idle state
+* ---------------------------------------------------------------
+* out is held high while the clock is gated off, so the sequencer's
+* five-cycle low filter sees the first rise only at a real crossing.
+* Left alone, the latch keeps whatever it held before, and a first
+* decision of high was counted at once as a rise. enable changes only
+* while clk is low, when ia and ib are both low.
+XIi_p  idle enable vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XIi_n  idle enable vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMidle outb idle vss  vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 .ends strongarm

@@ -40,7 +40,7 @@ Xsequencer clkg rst_n test cmp loop_close cmp_clk_en
 + count_in0 count_in1 count_in2 count_in3 count_in4 count_in5 count_in6 count_in7 count_in8 count_in9 done_in
 + vddl 0 test_sequencer
 Xcmpgate clkg cmp_clk_en cmp_clk vddl 0 cmp_clock_gate
-Xcomparator cmp_clk nodea vref cmp vddl 0 strongarm
+Xcomparator cmp_clk cmp_clk_en nodea vref cmp vddl 0 strongarm
 Xcount count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 done count_loads
 
 .control
