@@ -16,7 +16,17 @@ Ven   en_s   0 pwl(0 0 1u 0 1.005u {vdd} 1 {vdd})
 Xen   en_s   en digital_pin
 Vtest test_s 0 0
 Xtest test_s test digital_pin
-Vclk  clk_s  0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+* The clock is a repeated PWL with a vertex every 0.5 ns through each
+* 5 ns edge and 2 ns past it. Each vertex is a breakpoint, so the steps
+* across the clock edges stay short and the rest of the period is not
+* held to them. With the pulse source the run stopped with "timestep
+* too small" on a clock edge once the comparator had decided.
+Vclk  clk_s  0 pwl(0n 0 500n 0 500.5n {0.1*vdd} 501n {0.2*vdd} 501.5n {0.3*vdd} 502n {0.4*vdd}
++ 502.5n {0.5*vdd} 503n {0.6*vdd} 503.5n {0.7*vdd} 504n {0.8*vdd} 504.5n {0.9*vdd} 505n {vdd}
++ 505.5n {vdd} 506n {vdd} 506.5n {vdd} 507n {vdd} 1000n {vdd} 1000.5n {0.9*vdd}
++ 1001n {0.8*vdd} 1001.5n {0.7*vdd} 1002n {0.6*vdd} 1002.5n {0.5*vdd} 1003n {0.4*vdd} 1003.5n {0.3*vdd}
++ 1004n {0.2*vdd} 1004.5n {0.1*vdd} 1005n 0 1005.5n 0 1006n 0 1006.5n 0
++ 1007n 0 1500n 0) r=500n
 Xclk  clk_s  clk digital_pin
 
 Isig norton 0 dc 0 ac 1
@@ -40,7 +50,7 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 .nodeset v(xdut.xkeeper.hold)={7*vdd/15}
 
 .control
-save i(v.xload_bp.vsense) v(xdut.nodea) v(xdut.vref) v(done)
+save i(v.xload_bp.vsense) v(xdut.nodea) v(xdut.vref) v(done) v(xdut.cmp_clk)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 let supply = @vdd[dc]
 
@@ -67,14 +77,15 @@ alter @vtest[dc] = $&supply
 * The count needs only a few parts in 1e4 of the period, and every
 * clock edge costs steps, so reltol is 1e-3. abstol is below the
 * picoamperes of the vref divider. ngspice lowers trtol to 1 for a
-* circuit with XSPICE devices. It is kept at 1, because with 2 or 7 the
-* run at tt stopped with "timestep too small" on a clock edge. The run
-* stops once done is fully up.
-set xtrtol=1
+* circuit with XSPICE devices. With the clock's own breakpoints trtol
+* goes back to 7, which saves a quarter of the time points, and the
+* step is held to 20 ns, without which the runs stopped at a breakpoint
+* of the clock. The run stops once done is fully up.
+set xtrtol=7
 let done_high = 0.9*supply
 stop when v(done) > $&done_high
-tran 20n 500u 0 100n
-wrdata test_wave.dat v(xdut.nodea) v(xdut.vref) v(done)
+tran 20n 500u 0 20n
+wrdata test_wave.dat v(xdut.nodea) v(xdut.vref) v(done) v(xdut.cmp_clk)
 
 * ---------------------------------------------------------------
 * Count word for the post script
