@@ -69,7 +69,9 @@ XMrst  out  ib   vss  vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.
 * Left alone, the latch keeps whatever it held before, and a first
 * decision of high was counted at once as a rise. enable changes only
 * while clk is low, when ia and ib are both low.
+* minimum inverter, it drives one gate and switches once a test
 XIi_p  idle enable vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XIi_n  idle enable vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the size of XMset, which it parallels, to override the latch pmos
 XMidle outb idle vss  vss sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 .ends strongarm
