@@ -46,7 +46,7 @@ Xtest test_s test digital_pin
 Vclk  clk_s  0 pulse(0 {vdd} 1u 5n 5n 495n 1u)
 Xclk  clk_s  clk digital_pin
 
-* A dc current into the summing node leaves node A at vref plus the
+* A dc current into the summing node sets node A off vref by the
 * current times R1, since the low-pass gain is one at dc.
 Iset  0 iin dc 0
 
@@ -66,22 +66,20 @@ save v(xdut.nodea) v(xdut.vref) v(xdut.cmp_clk) v(xdut.cmp)
 let supply = @vdd[dc]
 set half_value = "$&supply"
 
-* ---------------------------------------------------------------
-* Node A offset per ampere into the summing node
-* ---------------------------------------------------------------
-alter @iset[dc] = 100n
-op
-let ohms = (v(xdut.nodea) - v(xdut.vref))/100n
-set ohms_value = "$&ohms"
-echo "offset_ohms = $&ohms"
+* Node A moves by -46.5 kOhm times the current at tt (R1 and the sign
+* of the low-pass copy). An operating point taken only to find that
+* ratio fell to ngspice's transient fallback at slow_cold and landed in
+* a false state, so the ratio is fixed and the offset reached is
+* printed for each run.
+set ohms_value = -46.5e3
 
 * ---------------------------------------------------------------
 * Two decisions and a reset at each offset
 * ---------------------------------------------------------------
 * p and m stand for node A above and below vref.
-set names = ( p2 m2 p10 m10 )
+set names = ( p2 m2 p10 m10 p40 m40 )
 set round = 0
-foreach offset 2e-3 -2e-3 10e-3 -10e-3
+foreach offset 2e-3 -2e-3 10e-3 -10e-3 40e-3 -40e-3
   let number = $round + 1
   set round = "$&number"
   set name = $names[$&number]

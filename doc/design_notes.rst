@@ -89,7 +89,8 @@ microsecond (reltol 1e-4), beyond the 30 minutes that a run may take.
 test_mode now runs at reltol 1e-3, which the count does not need
 tighter, and stops when done rises. Restoring trtol 7 with ``set
 xtrtol=7`` halved the time points but stalled at 6 us, and was not
-kept.
+kept then. With the clock vertices and the 20 ns step of Section 7.24
+test_mode runs at trtol 7 again.
 
 3.4 Scalars between analyses
 ----------------------------
@@ -713,3 +714,118 @@ fallback ran for more than 15 minutes, so bp_ac has none. Driving the
 line while en is high was not done: parked on vref it moved vref by up
 to 22 mV, and parked on vss it would pull sum, A and B down through the
 keepers when en falls, until the buffer has come up.
+
+7.23 StrongARM comparator in the test count
+-------------------------------------------
+
+The clocked StrongARM comparator is back in the macro in place of the
+continuous-time comparator of Section 7.16. Latch and clock gate are
+those of Section 7.8, and the gate passes clk only while the
+sequencer's cmp_clk_en is high.
+
+The first whole test_mode run with it at tt read a count of 159, 3.45%
+off, while node A itself crossed vref every 20.49 us, 0.35% from the
+small-signal f0. The output latch keeps its last state while its clock
+is off. It held low, the first decision after the clock started was
+high, and the sequencer took that for a crossing and restarted the
+count there, a fraction of a period early. The continuous-time
+comparator's output was high while it was off, which the skip of one
+period in Section 7.17 relied on. The StrongARM now holds out high
+while enable is low (an inverter and one nMOS on outb), so the first
+counted rise is a real crossing again, and the sequencer is unchanged.
+
+A decision leaves a step of about 0.06 mV on node A, which is 0.04% of
+the node A amplitude at tt and well inside the 0.3% of the error
+budget. The decision bench (strongarm_decision) runs the comparator in
+the macro from operating points with node A 2 mV and 10 mV above and
+below vref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (mV)
+     - Decision
+     - Latch delay (ns)
+     - Step on node A (mV)
+   * - +2.36
+     - high
+     - 0.55
+     - 0.058
+   * - -1.86
+     - low
+     - 0.57
+     - 0.058
+   * - +10.8
+     - high
+     - 0.48
+     - 0.058
+   * - -10.3
+     - low
+     - 0.51
+     - 0.058
+
+The table is from `signoff sim signoff/biquad.toml strongarm_decision`
+at tt on the working copy of commit 5b6ee98. The latch delay runs from
+the comparator clock at half the supply to the first of ia and ib at
+half the supply.
+
+7.24 Comparator clock edges in the simulation
+---------------------------------------------
+
+With the StrongARM clocked, test_mode again stopped with "timestep too
+small" (124.5 us at tt, `signoff sim` at commit 8a8054c), as in
+Section 7.9. The reduced deck of that section is kept as
+benches/extra/comparator_edges.sp (run with scripts/run_extra.sh). It
+holds logic_supply, cmp_clock_gate, strongarm and the co-simulated
+sequencer, and node A is 32 pF driven to an 80 mV sine about vref
+through 3.2 pF. With the pulse clock of the benches it stopped at
+129.5 us at tt, 72.0 us at fast_hot and 87.5 us at slow_cold, 0.4 to
+0.8 minutes into the run. Only how the edges are simulated was changed,
+never the cells, in the attempts below (`signoff sim` and
+scripts/run_extra.sh on working copies of commits 8a8054c to aca7b3c,
+the corners one at a time, no mismatch samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reduced deck
+     - Whole test_mode
+   * - (1) clk as a repeated PWL with a vertex every 0.5 ns through each
+       5 ns edge and 2 ns past it, so that every vertex is a breakpoint
+       and the steps across the edges stay short
+     - done at tt and fast_hot, stopped at 87.5 us at slow_cold; with a
+       vertex every 0.25 ns it stopped there too
+     - stopped at 106.5 us at tt
+   * - (2) as (1), with the step held to 20 ns through the whole run
+     - done at tt, slow_cold and fast_hot (1.8 CPU minutes each)
+     - done at tt (13.3 CPU minutes, count 159 before the change of
+       Section 7.23)
+   * - (3) as (2), with trtol back at 7 (``set xtrtol=7``)
+     - done at slow_cold (1.4 CPU minutes)
+     - done at tt (0.30%, 9.8 CPU minutes) and fast_hot (0.28%,
+       8.7 CPU minutes), stopped at 251.5 us at slow_cold, 12.3 CPU
+       minutes in and about 40 us before done
+
+The stops of (1) came at the first step after a breakpoint, not inside
+the edge. Three more vertices at 5 ns, 2 ns and 1 ns before each edge,
+where the clock is still flat, moved the stops to those vertices
+(85.5 us at slow_cold and 108.5 us at tt on the reduced deck). A limit
+of 100 Newton iterations per step (itl4) left the stop at 87.5 us.
+Coarser edges with (3), a vertex every 1 ns and a 40 ns step, stopped
+the reduced deck at 163.5 us at slow_cold. test_mode keeps (3). The
+cells' drawn wire capacitances were not tried.
+
+Each test_mode run still takes 9 to 12 CPU minutes against the 6 that
+were aimed for. The run holds about 210 time points per clock period,
+140 of them on the two edges, at about 11 ms each. KLU in place of the
+default solver saved nothing on the reduced deck.
+
+test_mode prints the largest step at a comparator clock edge on node A
+over the counted periods (kickback_mv, and kickback_pct of the node A
+peak). At tt it is 0.054 mV (0.039%). At fast_hot it is 0.77 mV
+(0.35%), but most edges there show 0.06 mV as well, and the few larger
+steps come near the positive peaks of node A, alternate in sign from
+one edge to the next and stay under the 0.8 mV that reltol 1e-3 allows
+on a node at 0.79 V. The decision bench at reltol 1e-4 reads 0.079 mV
+at fast_hot.
