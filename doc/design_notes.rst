@@ -723,51 +723,50 @@ continuous-time comparator of Section 7.16. Latch and clock gate are
 those of Section 7.8, and the gate passes clk only while the
 sequencer's cmp_clk_en is high.
 
-The first whole test_mode run with it at tt read a count of 159, 3.45%
-off, while node A itself crossed vref every 20.49 us, 0.35% from the
-small-signal f0. The output latch keeps its last state while its clock
-is off. It held low, the first decision after the clock started was
-high, and the sequencer took that for a crossing and restarted the
-count there, a fraction of a period early. The continuous-time
+The first whole test_mode run with it at tt (attempt 2 of Section 7.24)
+read a count of 159, 3.45% off, while node A itself crossed vref every
+20.49 us, 0.35% from the small-signal f0. The output latch keeps its
+last state while its clock is off. It held low, the first decision
+after the clock started was high, and the sequencer took that for a
+crossing and restarted the count there instead of at a crossing, so the
+eight counted rises spanned less than eight periods. The continuous-time
 comparator's output was high while it was off, which the skip of one
 period in Section 7.17 relied on. The StrongARM now holds out high
 while enable is low (an inverter and one nMOS on outb), so the first
 counted rise is a real crossing again, and the sequencer is unchanged.
 
-A decision leaves a step of about 0.06 mV on node A, which is 0.04% of
-the node A amplitude at tt and well inside the 0.3% of the error
-budget. The decision bench (strongarm_decision) runs the comparator in
-the macro from operating points with node A 2 mV and 10 mV above and
-below vref.
+A decision leaves a step of 0.04 mV to 0.08 mV on node A, which is
+0.04% to 0.06% of the node A amplitude during the count and well inside
+the 0.3% of the error budget. The decision bench (strongarm_decision)
+runs the comparator in the macro from operating points with node A set
+about 2 mV, 10 mV and 40 mV above and below vref, by a dc current into
+the summing node. Every decision was right at the three corners. The
+latch delay runs from the comparator clock at half the supply to the
+first of ia and ib at half the supply, and the step is the larger of
+those across the first decision and across the reset that follows.
 
 .. list-table::
    :header-rows: 1
 
-   * - Offset (mV)
-     - Decision
+   * - Corner
+     - Offsets reached (mV)
      - Latch delay (ns)
      - Step on node A (mV)
-   * - +2.36
-     - high
-     - 0.55
-     - 0.058
-   * - -1.86
-     - low
-     - 0.57
-     - 0.058
-   * - +10.8
-     - high
-     - 0.48
-     - 0.058
-   * - -10.3
-     - low
-     - 0.51
-     - 0.058
+   * - tt
+     - +2.4, -1.9, +10.8, -10.3, +42.4, -41.9
+     - 0.40 to 0.56
+     - 0.056 to 0.060
+   * - slow_cold
+     - +2.6, -2.0, +11.8, -11.3, +46.4, -45.9
+     - 0.92 to 1.73
+     - 0.041 to 0.043
+   * - fast_hot
+     - +2.1, -1.7, +9.8, -9.3, +38.4, -38.0
+     - 0.26 to 0.35
+     - 0.078 to 0.081
 
 The table is from `signoff sim signoff/biquad.toml strongarm_decision`
-at tt on the working copy of commit 5b6ee98. The latch delay runs from
-the comparator clock at half the supply to the first of ia and ib at
-half the supply.
+at each corner on the working copy of commit 3d3312f.
 
 7.24 Comparator clock edges in the simulation
 ---------------------------------------------
@@ -805,7 +804,8 @@ the corners one at a time, no mismatch samples).
      - done at slow_cold (1.4 CPU minutes)
      - done at tt (0.30%, 9.8 CPU minutes) and fast_hot (0.28%,
        8.7 CPU minutes), stopped at 251.5 us at slow_cold, 12.3 CPU
-       minutes in and about 40 us before done
+       minutes in and about 40 us before done; of three tt samples, two
+       read 0.17% and 0.35% and one stopped at 194.5 us
 
 The stops of (1) came at the first step after a breakpoint, not inside
 the edge. Three more vertices at 5 ns, 2 ns and 1 ns before each edge,
@@ -827,5 +827,24 @@ peak). At tt it is 0.054 mV (0.039%). At fast_hot it is 0.77 mV
 (0.35%), but most edges there show 0.06 mV as well, and the few larger
 steps come near the positive peaks of node A, alternate in sign from
 one edge to the next and stay under the 0.8 mV that reltol 1e-3 allows
-on a node at 0.79 V. The decision bench at reltol 1e-4 reads 0.079 mV
-at fast_hot.
+on a node at 0.79 V. In the second tt sample one edge of 329 shows
+0.91 mV (0.54%) and every other one 0.061 mV or less. The decision
+bench at reltol 1e-4 reads at most 0.081 mV at fast_hot, so the large
+steps are taken for the solver's tolerance and not for kickback, and
+test_mode's kickback_pct is a bound only where it is small.
+
+7.25 Planted clock-gate fault with the StrongARM
+------------------------------------------------
+
+The planted fault clk_ungated lets clkg follow clk while en is low.
+With the StrongARM in the macro its powerdown run stops with "timestep
+too small" (trouble with node en) at 17.5 us at fast_hot, 4.8 us at tt
+and 7.0 us at slow_cold, and so gives no current (`signoff sim
+signoff/biquad.toml powerdown` on a scratch copy of commit 3d3312f with
+the patch applied). clkg is the clock input of cmp_clock_gate, whose
+supply vddl is switched off while en is low; the continuous-time
+comparator had no clock input, and its fault run gave a current. The
+clock vertices and the 20 ns step of test_mode moved the stop to
+8.5 us at fast_hot. Without the fault, powerdown runs and reads 5.95 nA
+at tt, and supply reads 87.3 uA at tt (commit 5a52ad0).
+
