@@ -842,9 +842,11 @@ too small" (trouble with node en) at 17.5 us at fast_hot, 4.8 us at tt
 and 7.0 us at slow_cold, and so gives no current (`signoff sim
 signoff/biquad.toml powerdown` on a scratch copy of commit 3d3312f with
 the patch applied). clkg is the clock input of cmp_clock_gate, whose
-supply vddl is switched off while en is low; the continuous-time
-comparator had no clock input, and its fault run gave a current. The
+supply vddl is switched off while en is low. The continuous-time
+comparator had no clock input, and the fault left the open items with
+it (commit 7d1f1e7). The
 clock vertices and the 20 ns step of test_mode moved the stop to
 8.5 us at fast_hot. Without the fault, powerdown runs and reads 5.95 nA
-at tt, and supply reads 87.3 uA at tt (commit 5a52ad0).
+at tt, and supply reads 87.3 uA at tt (working copy of commit
+aca7b3c).
 
