@@ -14,6 +14,8 @@ Ven   en_s   0 pwl(0 0 1u 0 1.005u {vdd})
 Xen   en_s   en digital_pin
 Vtest test_s 0 {vdd}
 Xtest test_s test digital_pin
+* The pulse clock of the benches, which stops the run with "timestep too
+* small" at every corner. test_mode's clock and 20 ns step run it to done.
 Vclk  clk_s  0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 Xclk  clk_s  clk digital_pin
 
@@ -52,8 +54,8 @@ tran 20n 400u 0 100n
 wrdata edges_wave.dat v(cmp_clk) v(cmp) v(nodea) v(done) v(clkg)
 let last = length(v(done)) - 1
 let done_level = v(done)[last]
-let t_end = time[last]
+let t_end_us = time[last]*1e6
 echo "done_level = $&done_level"
-echo "t_end_us = $&t_end"
+echo "t_end_us = $&t_end_us"
 .endc
 .end
