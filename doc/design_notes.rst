@@ -813,8 +813,14 @@ where the clock is still flat, moved the stops to those vertices
 (85.5 us at slow_cold and 108.5 us at tt on the reduced deck). A limit
 of 100 Newton iterations per step (itl4) left the stop at 87.5 us.
 Coarser edges with (3), a vertex every 1 ns and a 40 ns step, stopped
-the reduced deck at 163.5 us at slow_cold. test_mode keeps (3). The
-cells' drawn wire capacitances were not tried.
+the reduced deck at 163.5 us at slow_cold. test_mode keeps (3).
+
+Wire loads as they would be drawn (0.5 fF on each inner node of the
+StrongARM and its clock gate, 1 fF on oa, ob and the comparator clock)
+were tried on a scratch copy of commit 1a75cf2 and not kept. With the
+pulse clock the reduced deck then ran to done at tt but stopped at
+75.5 us at slow_cold and 219.5 us at fast_hot, and with test_mode's
+clock the whole run at slow_cold stopped at 139.5 us.
 
 Each test_mode run still takes 9 to 12 CPU minutes against the 6 that
 were aimed for. The run holds about 210 time points per clock period,
