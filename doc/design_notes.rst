@@ -89,7 +89,8 @@ microsecond (reltol 1e-4), beyond the 30 minutes that a run may take.
 test_mode now runs at reltol 1e-3, which the count does not need
 tighter, and stops when done rises. Restoring trtol 7 with ``set
 xtrtol=7`` halved the time points but stalled at 6 us, and was not
-kept.
+kept then. With the clock vertices and the 20 ns step of Section 7.28
+test_mode runs at trtol 7 again.
 
 3.4 Scalars between analyses
 ----------------------------
@@ -1035,3 +1036,145 @@ final value when the ramp ends.
      - 1.760
      - 2.29
      - 0
+
+7.27 StrongARM comparator in the test count
+-------------------------------------------
+
+The clocked StrongARM comparator is back in the macro in place of the
+continuous-time comparator of Section 7.16. Latch and clock gate are
+those of Section 7.8, and the gate passes clk only while the
+sequencer's cmp_clk_en is high.
+
+The first whole test_mode run with it at tt (attempt 2 of Section 7.28)
+read a count of 159, 3.45% off, while node A itself crossed vref every
+20.49 us, 0.35% from the small-signal f0. The output latch keeps its
+last state while its clock is off. It held low, the first decision
+after the clock started was high, and the sequencer took that for a
+crossing and restarted the count there instead of at a crossing, so the
+eight counted rises spanned less than eight periods. The continuous-time
+comparator's output was high while it was off, which the skip of one
+period in Section 7.17 relied on. The StrongARM now holds out high
+while enable is low (an inverter and one nMOS on outb), so the first
+counted rise is a real crossing again, and the sequencer is unchanged.
+
+A decision leaves a step of 0.04 mV to 0.08 mV on node A, which is
+0.04% to 0.06% of the node A amplitude during the count and well inside
+the 0.3% of the error budget. The decision bench (strongarm_decision)
+runs the comparator in the macro from operating points with node A set
+about 2 mV, 10 mV and 40 mV above and below vref, by a dc current into
+the summing node. Every decision was right at the three corners. The
+latch delay runs from the comparator clock at half the supply to the
+first of ia and ib at half the supply, and the step is the larger of
+those across the first decision and across the reset that follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offsets reached (mV)
+     - Latch delay (ns)
+     - Step on node A (mV)
+   * - tt
+     - +2.4, -1.9, +10.8, -10.3, +42.4, -41.9
+     - 0.40 to 0.56
+     - 0.056 to 0.060
+   * - slow_cold
+     - +2.6, -2.0, +11.8, -11.3, +46.4, -45.9
+     - 0.92 to 1.73
+     - 0.041 to 0.043
+   * - fast_hot
+     - +2.1, -1.7, +9.8, -9.3, +38.4, -38.0
+     - 0.26 to 0.35
+     - 0.078 to 0.081
+
+The table is from `signoff sim signoff/biquad.toml strongarm_decision`
+at each corner on the working copy of commit 3d3312f.
+
+7.28 Comparator clock edges in the simulation
+---------------------------------------------
+
+With the StrongARM clocked, test_mode again stopped with "timestep too
+small" (124.5 us at tt, `signoff sim` at commit 8a8054c), as in
+Section 7.9. The reduced deck of that section is kept as
+benches/extra/comparator_edges.sp (run with scripts/run_extra.sh). It
+holds logic_supply, cmp_clock_gate, strongarm and the co-simulated
+sequencer, and node A is 32 pF driven to an 80 mV sine about vref
+through 3.2 pF. With the pulse clock of the benches it stopped at
+129.5 us at tt, 72.0 us at fast_hot and 87.5 us at slow_cold, 0.4 to
+0.8 minutes into the run. Only how the edges are simulated was changed,
+never the cells, in the attempts below (`signoff sim` and
+scripts/run_extra.sh on working copies of commits 8a8054c to aca7b3c,
+the corners one at a time, no mismatch samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reduced deck
+     - Whole test_mode
+   * - (1) clk as a repeated PWL with a vertex every 0.5 ns through each
+       5 ns edge and 2 ns past it, so that every vertex is a breakpoint
+       and the steps across the edges stay short
+     - done at tt and fast_hot, stopped at 87.5 us at slow_cold; with a
+       vertex every 0.25 ns it stopped there too
+     - stopped at 106.5 us at tt
+   * - (2) as (1), with the step held to 20 ns through the whole run
+     - done at tt, slow_cold and fast_hot (1.8 CPU minutes each)
+     - done at tt (13.3 CPU minutes, count 159 before the change of
+       Section 7.27)
+   * - (3) as (2), with trtol back at 7 (``set xtrtol=7``)
+     - done at slow_cold (1.4 CPU minutes)
+     - done at tt (0.30%, 9.8 CPU minutes) and fast_hot (0.28%,
+       8.7 CPU minutes), stopped at 251.5 us at slow_cold, 12.3 CPU
+       minutes in and about 40 us before done; of three tt samples, two
+       read 0.17% and 0.35% and one stopped at 194.5 us
+
+The stops of (1) came at the first step after a breakpoint, not inside
+the edge. Three more vertices at 5 ns, 2 ns and 1 ns before each edge,
+where the clock is still flat, moved the stops to those vertices
+(85.5 us at slow_cold and 108.5 us at tt on the reduced deck). A limit
+of 100 Newton iterations per step (itl4) left the stop at 87.5 us.
+Coarser edges with (3), a vertex every 1 ns and a 40 ns step, stopped
+the reduced deck at 163.5 us at slow_cold. test_mode keeps (3).
+
+Wire loads as they would be drawn (0.5 fF on each inner node of the
+StrongARM and its clock gate, 1 fF on oa, ob and the comparator clock)
+were tried on a scratch copy of commit 1a75cf2 and not kept. With the
+pulse clock the reduced deck then ran to done at tt but stopped at
+75.5 us at slow_cold and 219.5 us at fast_hot, and with test_mode's
+clock the whole run at slow_cold stopped at 139.5 us.
+
+Each test_mode run still takes 9 to 12 CPU minutes against the 6 that
+were aimed for. The run holds about 210 time points per clock period,
+140 of them on the two edges, at about 11 ms each. KLU in place of the
+default solver saved nothing on the reduced deck.
+
+test_mode prints the largest step at a comparator clock edge on node A
+over the counted periods (kickback_mv, and kickback_pct of the node A
+peak). At tt it is 0.054 mV (0.039%). At fast_hot it is 0.77 mV
+(0.35%), but most edges there show 0.06 mV as well, and the few larger
+steps come near the positive peaks of node A, alternate in sign from
+one edge to the next and stay under the 0.8 mV that reltol 1e-3 allows
+on a node at 0.79 V. In the second tt sample one edge of 329 shows
+0.91 mV (0.54%) and every other one 0.061 mV or less. The decision
+bench at reltol 1e-4 reads at most 0.081 mV at fast_hot, so the large
+steps are taken for the solver's tolerance and not for kickback, and
+test_mode's kickback_pct is a bound only where it is small.
+
+7.29 Planted clock-gate fault with the StrongARM
+------------------------------------------------
+
+The planted fault clk_ungated lets clkg follow clk while en is low.
+With the StrongARM in the macro its powerdown run stops with "timestep
+too small" (trouble with node en) at 17.5 us at fast_hot, 4.8 us at tt
+and 7.0 us at slow_cold, and so gives no current (`signoff sim
+signoff/biquad.toml powerdown` on a scratch copy of commit 3d3312f with
+the patch applied). clkg is the clock input of cmp_clock_gate, whose
+supply vddl is switched off while en is low. The continuous-time
+comparator had no clock input, and the fault left the open items with
+it (commit 7d1f1e7). The
+clock vertices and the 20 ns step of test_mode moved the stop to
+8.5 us at fast_hot. Without the fault, powerdown runs and reads 5.95 nA
+at tt, and supply reads 87.3 uA at tt (working copy of commit
+aca7b3c).
+
