@@ -17,14 +17,19 @@
 * sink clamps acted early and the rising gates lifted the opened switch
 * nodes above vdd, and br carried 10.4 fC of extra charge at fast_hot.
 * The devices that drive this edge are wide. With en low the off nmos of
-* the first and third stages and the off pmos of the second carry the
-* full supply, so they are kept narrow or long.
+* the first stage and the off pmos of the second carry the full supply,
+* so they are kept narrow or long.
 XEi_p enbi  en    vdd vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 XEi_n enbi  en    vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XEa_p en_a  enbi  vdd vdd sg13_lv_pmos w=1u   l=0.3u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XEa_n en_a  enbi  vss vss sg13_lv_nmos w=2u   l=0.13u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 XEb_p enb_a en_a  vdd vdd sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
-XEb_n enb_a en_a  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* enb_a falls through this device into every conveyor's enb gate when
+* en rises. At 0.3 um that edge was slow, test_mode at tt stopped
+* 1.3 us after en rose, and the operating points of supply and
+* strongarm_decision fell to false states. Its leakage with en low
+* costs about 1 nA at fast_hot.
+XEb_n enb_a en_a  vss vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 * private enable for the reset delay, which it also supplies
 XEl_p enl   enb_a vdd vdd sg13_lv_pmos w=0.5u l=0.3u  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 XEl_n enl   enb_a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

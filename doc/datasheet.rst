@@ -36,7 +36,7 @@ R1 and R2 are 51 kOhm and 102 kOhm.
    bp lp hp br <+-- iq_source at each pin (quiescent current)              |
                 |                                                          |
    en  ---------+-> logic_supply: enables, hv header, clk gate, reset      |
-   clk ---------+-> test_sequencer (count[9:0], done) <- comparator(A)    |
+   clk ---------+-> test_sequencer (count[9:0], done) <- StrongARM(A)     |
    test --------+-> test_switch: loop changeover, negative damping         |
                 |   bias_gen: beta multiplier, cascode lines               |
                 |   vref_keeper: vref, hold line, keepers, precharge       |
@@ -361,9 +361,36 @@ count.
 
 When the loop closes, the loop-close line steps a 1.2 pF part of C1 and
 so moves node A by about 40 mV, and the oscillation grows from there.
-A continuous-time comparator compares node A with vref. It is powered
-only from the end of the ring step to done, and the sequencer samples
-its output through two flip-flops.
+A clocked StrongARM comparator (cell strongarm) squares the oscillation
+by comparing node A with vref on every rising clk edge. Its input pair
+(1 um by 0.2 um) keeps the gate charge on node A to a few fF, and its
+regenerative latch sets an output latch, which holds the decision for
+the whole clock period. The comparator is clocked through a static gate
+of its own (cell cmp_clock_gate) only from the end of the ring step to
+done, and its output is held high while the gate is closed, so the
+first counted rise is a real crossing. The sequencer samples the output
+through two flip-flops.
+
+The comparator's behaviour is given below from the decision bench
+(strongarm_decision, the comparator in the macro started with node A at
+a set offset from vref).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Latch delay after the clock edge, 2 mV to 40 mV offset (ns)
+     - 0.40 to 0.56
+     - 0.92 to 1.73
+     - 0.26 to 0.35
+   * - Step on node A from one decision (mV)
+     - DEC_TT
+     - DEC_SC
+     - DEC_FH
 
 .. list-table::
    :header-rows: 1

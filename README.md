@@ -33,7 +33,7 @@ stock OpenROAD flow. The datasheet is doc/datasheet.rst.
    bp lp hp br <-+-- iq_source at each pin (quiescent current)           |
                  |                                                       |
    en  ----------+-> logic_supply: enables, hv header, clk gate, reset   |
-   clk ----------+-> test_sequencer (count[9:0], done) <- comparator(A) |
+   clk ----------+-> test_sequencer (count[9:0], done) <- StrongARM(A)  |
    test ---------+-> test_switch: loop changeover, negative damping      |
                  |   bias_gen: beta multiplier, cascode lines            |
                  |   vref_keeper: vref, hold line, keepers, precharge    |
@@ -51,9 +51,10 @@ The cells are listed in the table below.
 | test_switch | cells/test_switch.spice | layout/test_switch.py | changeover of B's z- legs and the saturating negative-damping leg |
 | vref_keeper | cells/vref_keeper.spice | not drawn | vref divider, hold follower, keepers of sum, A and B, precharge after supply-up |
 | iq_source | cells/iq_source.spice | not drawn | quiescent current at each output pin |
-| test_comparator | cells/test_comparator.spice | not drawn | continuous-time comparator of node A against vref, powered only during the count |
+| strongarm | cells/strongarm.spice | not drawn | clocked StrongARM comparator of node A against vref with its output latch, output held high while idle |
+| cmp_clock_gate | cells/cmp_clock_gate.spice | not drawn | static gate that passes clk to the StrongARM only while the sequencer counts |
 | logic_supply | cells/logic_supply.spice | not drawn | clk gate, sg13_hv header for the logic, output clamps, delayed reset |
-| biquad_core | cells/biquad_core.spice | not drawn | top level, R1, R2, C1, C2 and the wire loads between blocks |
+| biquad_core | cells/biquad_core.spice | not drawn | top level, R1, R2, C1, C2, the 0 V follower loop probes and the wire loads between blocks |
 | test_sequencer | rtl/test_sequencer.sv | not drawn | loop-closing sequence and the count over eight periods |
 
 ## 2 Ports
