@@ -60,6 +60,15 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
 .nodeset v(xdut.xkeeper.busy)=0
 
+* Filter nodes start at vref. Without it three of the six operating
+* points at slow_cold fell to ngspice's transient search and landed with
+* node A 400 mV to 470 mV below vref.
+.param vref_start = {7*vdd/15}
+.nodeset v(iin)={vref_start} v(xdut.nodea)={vref_start} v(xdut.nodeb)={vref_start}
+.nodeset v(xdut.xb)={vref_start} v(xdut.xl)={vref_start} v(xdut.hx)={vref_start}
+.nodeset v(xdut.xs_s)={vref_start} v(xdut.xs_b)={vref_start}
+.nodeset v(xdut.xs_l)={vref_start} v(xdut.xs_h)={vref_start}
+
 .control
 save v(xdut.nodea) v(xdut.vref) v(xdut.cmp_clk) v(xdut.cmp)
 + v(xdut.xcomparator.ia) v(xdut.xcomparator.ib)

@@ -1178,3 +1178,60 @@ clock vertices and the 20 ns step of test_mode moved the stop to
 at tt, and supply reads 87.3 uA at tt (working copy of commit
 aca7b3c).
 
+
+7.30 Enable edge of the merged macro
+------------------------------------
+
+The first CI run after the StrongARM, the follower probes and the
+three-stage enable buffer came together (commit a0d7847) failed where
+none of the three had failed alone. test_mode at tt stopped 1.3 us after
+en rose, supply read 91.7 uA at tt from an operating point found only
+by the transient search, strongarm_decision at tt started two of its
+runs from false states (node A 316 mV below vref where 40 mV above was
+set), and bias_start stopped at 20 us at tt. The third enable stage
+pulled enb_a down through a 0.3 um nMOS into the enb gates of every
+conveyor and iq_source, so enb_a fell slowly after en rose. With the
+two-stage buffer of the release before, test_mode ran past the stop
+and supply, strongarm_decision, bias_start and test_mode at tt all
+passed (signoff sim at tt on the working copy of commit a0d7847).
+
+That nMOS is now 1 um wide, and the en-fall order of Section 7.24 is
+kept. At tt test_mode counts 164 (0.30%), supply reads 87.3 uA,
+bias_start 2.95 us and every decision of strongarm_decision is right
+with at most 0.059 mV on node A. The charge above the enabled current
+at en fall is 4.72 fC at br at fast_hot and 2.17 fC at tt (3.8 fC and
+3.4 fC at hp), and powerdown at fast_hot reads 118.0 nA, 0.8 nA more
+(benches/extra/enable_fall.sp through scripts/run_extra.sh and
+`signoff sim powerdown`, circuit of commit 6c2d86d).
+
+7.31 Cost of the whole run
+--------------------------
+
+With the StrongARM each test_mode run takes 8.7 to 13 CPU minutes
+(Section 7.28), and the six runs of the rows take about half of the
+CPU time of `.ci/run`. The following were tried to cut it, each with
+its result.
+
+1. A clock vertex every 1 ns through each edge in place of 0.5 ns
+   (working copy of commit a0d7847 with the two-stage enable buffer).
+   The tt run was 17% cheaper but counted 163 (0.91%), and the runs at
+   fast_hot and in two of three tt samples stopped at 70 us, 163 us and
+   230 us. Not kept.
+2. KLU in place of the default solver. supply at tt took 154 s against
+   231 s (operating point 14 s against 40 s, transient 140 s against
+   190 s) with the same current, but powerdown and filter_tran took as
+   long as before, test_mode gained nothing (Section 7.28), and the loop
+   bench warned of singular matrices and took 330 s at slow_cold.
+   Not kept.
+3. Start values at vref on the filter and follower nodes in bp_ac,
+   br_ac, filter_tran and strongarm_decision, against the operating
+   points that fall to the transient search at slow_cold. Five of the
+   eleven br_ac runs at slow_cold still fell back, the nominal one among
+   them, which had not before. Not kept.
+4. filter_tran with its step capped at 1/200 of the tone period in
+   place of 1/400. Gain and harmonics were unchanged (0.178 dB and
+   40.72 dB at slow_cold). The one run was made beside a CI run and
+   showed no saving that could be told from the load (384 s against
+   241 s on a lighter machine). Not kept.
+
+The CPU time of the whole run is given in the README, Section 8.

@@ -166,28 +166,34 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
 
 ### 3.3 Changes in this release
 
-- The clocked comparator and its clock gate are replaced by
-  test_comparator, a continuous-time comparator powered only while the
-  sequencer counts. The test_mode stops on clock edges of earlier
-  releases came from Newton diverging across the clocked latch (design
-  review, case 9); nothing analog is clocked now.
-- Closing the test loop steps node A by about 40 mV through a 1.2 pF part
-  of the tenth C1 unit, whose lower plate sits on test_switch's
-  loop-close line (a new port, close). Node A keeps its capacitance, so
-  f0 is unchanged.
-- The sequencer settles for 40 cycles, rings for 20 and skips one
-  period before the count, in place of 60, 100 and two. The counter
-  bench's case stall_9 now ends in a valid count, and stall_8 is the stall
-  case at the boundary.
-- The hold level while en is low comes from a copy of the summer's
-  follower with a second gain stage inside vref_keeper (design review,
-  case 13). The enable bench prints the held-to-enabled step of sum as
-  hold_step_mv.
-- The error model has a THD record over input level (`make model-thd`,
-  Section 5), and its passives treat the kick capacitor's lower plate as
-  vss, where test_switch holds it outside test mode.
-- The supply bench averages over five clock periods in place of ten, and
-  test_mode raises en at 1 us in place of 5 us.
+- The test count uses the specification's clocked StrongARM comparator
+  again (cells strongarm and cmp_clock_gate), in place of the
+  continuous-time comparator of the release before. Its output is held
+  high while its clock is gated off, so the first counted rise is a
+  real crossing. test_mode drives clk as a repeated PWL with a vertex
+  every 0.5 ns through each edge and holds the step to 20 ns, which
+  lets the run pass the clock edges at tt and fast_hot (design notes,
+  Section 7.28). A decision bench, strongarm_decision, runs the
+  comparator in the macro from set offsets of node A at every corner.
+- Each conveyor's xs pin reaches x through a 0 V loop probe in
+  biquad_core, and the loop bench opens each follower there with the
+  whole macro around it. The cancelling capacitor on x of H has 200 kOhm
+  in series, which lifts the high-pass follower at fast_hot from 58.1 to
+  66.1 degrees.
+- vref_keeper has 0 V probes at the hold buffer's and the precharge
+  regulator's inputs, which the new bench keeper_loop opens. The hold
+  driver runs at four times the pair current with 15 pF on its gate, for
+  its margin at fast_hot.
+- The enable buffer in logic_supply has a third stage, so that en_a falls
+  before enb_a rises when en falls. The extra charge at the outputs when
+  en falls is now under 5 fC at every pin and corner (design notes,
+  Sections 7.24 and 7.30).
+- bias_start runs bias_gen inside the whole macro.
+- The error model's Q is a project row (model_q), which the planted
+  fault bandpass_copy_ratio fails.
+- The Python packages live in a virtual environment under build/, and
+  `make filter` runs the typical corner on nominal devices only; the
+  mismatch samples run under `make filter-mismatch`.
 
 ### 3.2 Block rows
 
