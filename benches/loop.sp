@@ -41,12 +41,15 @@ Iinj_h 0 xdut.xs_h dc 0 ac 0
 
 * Each ac run repeats the operating point. At slow_cold it fell back on
 * the transient operating point in every run (about a minute each) until
-* the filter nodes and the four xs nodes started at vref.
+* the filter nodes and the four xs nodes started at vref. It fell back
+* again in a later CI run, until the hold line and the node between the
+* cancelling capacitor and its resistor started there too.
 .param vref_start = {7*vdd/15}
 .nodeset v(iin)={vref_start} v(xdut.nodea)={vref_start} v(xdut.nodeb)={vref_start}
 .nodeset v(xdut.xb)={vref_start} v(xdut.xl)={vref_start} v(xdut.hx)={vref_start}
 .nodeset v(xdut.xs_s)={vref_start} v(xdut.xs_b)={vref_start}
 .nodeset v(xdut.xs_l)={vref_start} v(xdut.xs_h)={vref_start}
+.nodeset v(xdut.cn)={vref_start} v(xdut.xkeeper.hold)={vref_start}
 
 * ---------------------------------------------------------------
 * Double injection, one loop at a time

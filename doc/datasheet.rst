@@ -140,9 +140,9 @@ The sign-off corners are these.
 4 Electrical characteristics
 ============================
 
-The table below gives every row of the specification at every corner
-at which it is judged. Unless noted, the figures come from the whole
-sign-off run in CI on a clean clone at commit 66e68aa, in which the
+The table below gives every row of the specification, and the project's
+own rows, at every corner at which it is judged. Unless noted, the figures come from the whole
+sign-off run in CI on a clean clone at commit de090f9, in which the
 conveyors, bias_gen and test_switch are simulated from their extracted
 layout (wiring capacitance) and the other blocks from their schematics
 with estimated wire loads. The source column says whether a figure comes
@@ -162,37 +162,37 @@ logic simulation or flow.
      - State
    * - Band-pass f0 (kHz)
      - 40 to 60
-     - 48.62
-     - 40.32
-     - 59.52
+     - 48.64
+     - 40.33
+     - 59.53
      - extracted core
      - met
    * - Band-pass Q
      - 1.7 to 2.3
-     - 2.023
+     - 2.024
      - 2.089
      - 1.983
      - extracted core
      - met
    * - Notch, band-reject minimum below its 5 kHz level (dB)
      - at least 30
-     - 42.6
+     - 42.3
      - 33.0
      - 30.9
      - extracted core
      - met
    * - Test-mode frequency against f0 (%)
      - at most 5
-     - 0.32
-     - 0.71
-     - 0.31
+     - 0.30
+     - 0.18
+     - 0.28
      - extracted core
-     - met
+     - met, StrongARM
    * - Settling from enable, within 1% (us)
      - at most 150
-     - 32.2
-     - 45.2
-     - 22.5
+     - 32.3
+     - 45.0
+     - 22.7
      - extracted core
      - met
    * - Supply current at 1.2 V, 27 C (uA)
@@ -206,14 +206,14 @@ logic simulation or flow.
      - at most 200
      -
      -
-     - 140.7
+     - 118.0
      - extracted core
      - met
    * - Model f0 against the extracted f0 (%)
      - at most 3
-     - 0.40
-     - 0.49
-     - 0.32
+     - 0.37
+     - 0.47
+     - 0.29
      - model
      - met
    * - Dynamic range at 1 uA peak, stretch (dB)
@@ -227,40 +227,40 @@ logic simulation or flow.
      - at least 40
      - 46.7
      - 40.7
-     - 50.3
+     - 50.2
      - extracted core
      - met
    * - Band-pass gain at f0, 1 uA tone (dB)
      - -1.5 to 1.5 (-0.5 to 0.5 at tt)
-     - -0.001
+     - -0.003
      - 0.180
-     - -0.152
+     - -0.154
      - extracted core
      - met
    * - Follower phase margin, worst conveyor (deg)
      - at least 60
-     - 66.2
-     - 69.3
-     - 62.7
+     - 65.4
+     - 68.8
+     - 61.6
      - extracted core
-     - met
+     - met, each loop broken in the shipped core
    * - Bias start-up (us)
      - at most 30
-     - 3.39
-     - 4.20
-     - 3.07
+     - 2.95
+     - 4.00
+     - 2.33
      - extracted core
-     - met
+     - met, bias_gen in the macro
    * - Q over 10 mismatch samples
      - 1.7 to 2.3
-     - 2.006 to 2.048
+     - 2.007 to 2.047
      -
      -
      - extracted core
      - met
    * - Notch over 10 mismatch samples (dB)
      - at least 30
-     - 35.4 to 53.3
+     - 34.9 to 56.6
      -
      -
      - extracted core
@@ -268,31 +268,31 @@ logic simulation or flow.
    * - Notch over 10 slow_cold samples (dB)
      - at least 30
      -
-     - 29.4 to 42.4
+     - 28.8 to 42.9
      -
      - extracted core
-     - one sample missed
+     - two samples missed, listed
    * - Test-mode frequency over 3 samples (%)
      - at most 5
-     - 0.17 to 0.70
+     - 0.15 and 0.93; the third stops
      -
      -
      - extracted core
-     - met
+     - open, listed with a 'tool:' reason
    * - Settling after a tone during power-down (us)
      - at most 150
-     - 65.0
-     - 87.1
-     - 50.1
+     - 64.9
+     - 87.3
+     - 48.1
      - extracted core
      - met
    * - Settling over 4 slow_cold samples (us)
      - at most 150
      -
-     - 38.2 to 46.6
+     - 43.4 to 50.3
      -
      - extracted core
-     - met, residual at br -0.11% to -0.15%
+     - met, residual at br -0.16% to -0.04%
    * - Counter bench failures, reset unknowns
      - 0, 0
      - 0, 0
@@ -306,6 +306,41 @@ logic simulation or flow.
      -
      -
      - OpenROAD flow, slow and fast corners, 5% derate
+     - met
+   * - Hold buffer phase margin, en low (deg)
+     - at least 60
+     - 103.1
+     - 78.9
+     - 71.7
+     - extracted core
+     - met
+   * - Precharge regulator phase margin (deg)
+     - at least 60
+     - 82.3
+     - 67.4
+     - 93.0
+     - extracted core
+     - met
+   * - Model Q
+     - 1.7 to 2.3
+     - 2.017
+     - 2.073
+     - 1.983
+     - model
+     - met
+   * - StrongARM decision at 2 mV above and below vref
+     - 1 and -1
+     - 1, -1
+     - 1, -1
+     - 1, -1
+     - extracted core
+     - met
+   * - StrongARM step on node A at 40 mV (mV)
+     - at most 0.2
+     - 0.059
+     - SD_SC
+     - 0.081
+     - extracted core
      - met
 
 The resistor unit centres f0 on the extracted core. The schematic of
@@ -431,8 +466,13 @@ With en low every current source, the bias and the logic header are
 off, clk is gated at the pin, the outputs carry only leakage, and
 vref_keeper holds sum, node A and node B from a copy of the summer's
 follower running on a few nA, so that the input coupling capacitor
-keeps the charge it has with en high. The held sum lies 1.1 mV, 2.8 mV
-and -0.2 mV from the enabled sum at tt, slow_cold and fast_hot. After
+keeps the charge it has with en high. The held sum lies 0.7 mV, 2.0 mV
+and -0.4 mV from the enabled sum at tt, slow_cold and fast_hot. When en
+falls, the enable buffer turns the conveyors' sinks off one stage
+before their copy switches, so each output delivers at most 4.7 fC
+above its enabled current (br at fast_hot) in a few nanoseconds, beside
+53 fC to 131 fC that each next-stage mirror receives anyway as the
+output decays (benches/extra/enable_fall.sp, README Section 5). After
 en rises the bias starts in about 3 us to 5 us and the output quiescent
 currents settle within 1% in the time given in Section 4. After the
 first supply-up the macro needs about 0.4 s before its first enable,
@@ -444,10 +484,10 @@ electrode (`make macro-powerup`, run on the keeper before the hold
 replica; README, Section 5).
 
 The figures of this section come from the CI run: enable settling
-32.2 us, 45.2 us and 22.5 us, and 65.0 us, 87.1 us and 50.1 us when a
+32.3 us, 45.0 us and 22.7 us, and 64.9 us, 87.3 us and 48.1 us when a
 1 uA, 5 kHz tone reached the input while en was low. With en low the
-macro draws 140.7 nA at fast_hot with clk running and a 1 uA tone at the
-input. Of that, vref_keeper alone draws about 77 nA (`make
+macro draws 118.0 nA at fast_hot with clk running and a 1 uA tone at the
+input. Of that, vref_keeper alone draws about 60 nA (`make
 keeper-powerdown`, README Section 5).
 
 7 Area
@@ -531,21 +571,21 @@ filter's are given below (the CI run).
      - slow_cold, model / filter
      - fast_hot, model / filter
    * - f0 (kHz)
-     - 48.82 / 48.62
-     - 40.52 / 40.32
-     - 59.71 / 59.52
+     - 48.82 / 48.64
+     - 40.52 / 40.33
+     - 59.71 / 59.53
    * - Q
-     - 2.018 / 2.023
+     - 2.017 / 2.024
      - 2.073 / 2.089
      - 1.983 / 1.983
    * - Notch (dB)
-     - 40.6 / 42.6
-     - 34.5 / 33.0
+     - 40.4 / 42.3
+     - 34.6 / 33.0
      - 30.8 / 30.9
    * - Band-pass gain at f0 (dB)
-     - 0.011 / 0.015
-     - 0.213 / 0.214
-     - -0.147 / -0.143
+     - 0.009 / 0.014
+     - 0.210 / 0.214
+     - -0.148 / -0.145
    * - Dynamic range at 1 uA peak (dB)
      - 46.7
      - 48.3
@@ -597,13 +637,14 @@ each.
 ================================
 
 Every row of Section 4 was run at the corners given, in one whole
-sign-off run, and the test mode counts at every corner and sample. Over
-mismatch at slow_cold and fast_hot the test mode was run once outside
-sign-off. The stretch row dynamic_range is missed, and one of ten
-slow_cold samples misses the notch row of the project. The crossings of
-supply, temperature, transistors and passives were run once outside
-sign-off and not over mismatch. The keeper of this release was not run
-from a supply ramp, and the hold buffer's loop margin comes from AC runs
-outside the benches. The top level, the passives and the undrawn blocks
-are not laid out. The open items are listed in signoff/pending, which CI
-prints.
+sign-off run. The test mode counts with the StrongARM at every corner
+and in two of the three tt samples, and the third sample stops in the
+simulator, which is listed. Over mismatch at slow_cold and fast_hot the
+test mode was not run with the StrongARM. The stretch row dynamic_range
+is missed, and two of ten slow_cold samples miss the notch row of the
+project. The crossings of supply, temperature, transistors and passives
+were run once outside sign-off, before this release's changes, and not
+over mismatch. The keeper of this release was not run from a supply
+ramp, and no bench runs en high, then low, then high again. The top
+level, the passives and the undrawn blocks are not laid out. The open
+items are listed in signoff/pending, which CI prints.

@@ -11,7 +11,7 @@ severity, the fix now in the design and the test or run that covers it.
 The result column gives the state of this release, with the conveyors,
 bias_gen and test_switch extracted. Figures at the three corners come
 from the whole sign-off run named in the README's results table (the
-CI run at commit 66e68aa).
+CI run at commit de090f9).
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +30,9 @@ CI run at commit 66e68aa).
      - cascoded z stages, one residual budget for losses and phase,
        equal stage counts on the copy paths
      - br_ac at every corner (prints gA and gB), notch_mismatch
-     - 42.6 dB at tt, 33.0 dB at slow_cold and 30.9 dB at fast_hot with
+     - 42.3 dB at tt, 33.0 dB at slow_cold and 30.9 dB at fast_hot with
        the cancelling capacitor from node A into x of H (CI run);
-       notch_mismatch 35.4 dB to 53.3 dB. gA and gB are 5.0 nS to 11.0 nS
+       notch_mismatch 34.9 dB to 56.6 dB. gA and gB are 5.0 nS to 11.0 nS
        and 7.0 nS to 21.6 nS. The conveyor's z+ conductance and alpha
        phase miss their own budgets and stay open.
    * - 2
@@ -42,7 +42,7 @@ CI run at commit 66e68aa).
      - vref_keeper holds sum, A and B at vref while en is low
      - enable at every corner from the en-low operating point, final
        values from an en-high one; keeper_powerup outside CI
-     - met: 32.1 us at tt, 51.0 us at slow_cold, 21.5 us at fast_hot;
+     - met: 32.3 us at tt, 45.0 us at slow_cold, 22.7 us at fast_hot;
        V(sum) with en low is within 14 mV of its en-high value at every
        corner.
        The power-up run is in section 2, case 2.
@@ -54,10 +54,11 @@ CI run at commit 66e68aa).
        outputs, powerdown bench on the logic's cell transistors
      - powerdown at fast_hot with clk and a tone running; planted fault
        bias_startup_left_on
-     - met, 140.7 nA. The planted fault bias_startup_left_on gives
-       19.9 uA and fails the row, and the fault clk_ungated gives
-       290.5 nA and fails it too, now that no clocked comparator stops
-       its run.
+     - met, 118.0 nA. The planted fault bias_startup_left_on gives
+       19.8 uA and fails the row. With the StrongARM's clock gate in the
+       macro the planted copy of clk_ungated stops at 3.0 us and gives
+       no current, so it is not caught; it is listed with a 'tool:'
+       reason (design notes, 7.29).
    * - 4
      - The test oscillation started by the enable transient swings node A
        far beyond its range and the count reads 15% low at fast_hot.
@@ -67,9 +68,10 @@ CI run at commit 66e68aa).
        the growth
      - test_mode at every corner and three mismatch samples, printing
        the node A peak during the count
-     - test_mode at tt: count 165, 0.26% from the band-pass f0, node A
-       peak 58 mV during the count. At slow_cold, fast_hot and the
-       three samples the run does not reach done (case 9); listed.
+     - test_mode with the StrongARM: counts 164, 198 and 134 at tt,
+       slow_cold and fast_hot (0.30%, 0.18% and 0.28%), node A peak
+       139 mV, 80 mV and 222 mV during the count. Two tt samples count
+       0.15% and 0.93% off, the third stops (case 17).
    * - 5
      - At slow_cold and 1.08 V the node A swing runs the nMOS input pair
        into triode, and the bias leaves 0.4 uA above the signal peak.
@@ -129,7 +131,7 @@ shortest simulation that shows it.
        body capacitance at its body terminal
      - held: 18.4 dB with every body at vss. Fixed by placing the units
        nearest each x end over an n-well on the node that the conveyor
-       follows; 42.6 dB at tt now (CI run), and notch at every corner in
+       follows; 42.3 dB at tt now (CI run), and notch at every corner in
        CI.
    * - 2
      - After power-up with en low, the keeper cannot charge the empty
@@ -181,24 +183,20 @@ simulated from their extraction.
        at slow_cold and fast_hot: Newton diverged across the clock path
        and the clocked comparator within one 1.5 ns step, PSP then
        returned NaN, and the NaN stayed in the solution vector (design
-       notes, 7.9). The clocked comparator and its clock gate are now
-       replaced by a continuous-time comparator that is powered only
-       during the count, so nothing analog is clocked (design notes,
-       7.16), and a 1.2 pF part of C1 on the loop-close line starts the
-       oscillation at about 40 mV (7.17). test_mode runs to done at
-       every corner and every sample; the figures are in the README.
+       notes, 7.9). A continuous-time comparator then stood in for the
+       StrongARM for one release (7.16). The StrongARM is back (case
+       17), and test_mode runs to done at every corner and in two of
+       three samples with the clock source of design notes 7.28; a
+       1.2 pF part of C1 on the loop-close line starts the oscillation
+       at about 40 mV (7.17).
    * - 10
      - One test_mode run took about 25 CPU minutes.
      - CPU of each run, whole run under 120 CPU minutes
      - Settle and ring are 40 and 20 clock cycles and one period is
-       skipped, because the loop-close step starts the oscillation, and
-       nothing analog is clocked. A run takes 7.6 to 10.5 CPU minutes
-       to done. The whole run in CI at commit 66e68aa took 102.1 CPU
-       minutes for the rows and 13.9 for the planted faults, 116.0 in
-       all (README, Section 8). xtrtol stays at 1: at 7 the run stopped
-       at 6.3 us, and at 3 the run at tt had a fifth fewer time points
-       but took as long (12.6 against 11.8 minutes, both on a loaded
-       machine).
+       skipped, because the loop-close step starts the oscillation. With
+       the StrongARM a run takes 9.9 to 13.9 minutes to done, with about
+       210 time points a clock period (design notes, 7.28), so the whole
+       run misses its CPU budget (case 23).
    * - 11
      - L's x stage sank at most 2.7 uA at slow_cold, and y-to-x
        tracking with R1 on x was 15.7% off at vref - 0.15 V.
@@ -214,28 +212,28 @@ simulated from their extraction.
      - br carried 1.29 uA at slow_cold against a 1 uA peak.
      - filter_tran prints the least current of each pin
      - Least currents at slow_cold with a 1 uA tone: bp 0.78 uA, lp
-       1.65 uA, hp 1.85 uA, br 2.66 uA (br now has 4 uA at tt).
+       1.66 uA, hp 1.86 uA, br 2.66 uA (br now has 4 uA at tt).
    * - 13
      - The hold level and the enabled sum differed by 7.8 mV at
        slow_cold, a 0.6% to 0.9% residual at br after enable.
      - project row enable_settle_mismatch_slow_cold (four samples),
        printing the residual at br
      - The hold level comes from a copy of the summer's follower with a
-       second gain stage (design notes, 7.18). Held sum 2.8 mV above
-       the enabled sum at slow_cold (0.9 mV to 4.4 mV over four
-       samples), settling 44.7 us to 49.0 us, residual at br -0.15% to
-       -0.02% (signoff sim enable at slow_cold with four samples,
-       working copy of commit a8a30bd). The project row prints the step
-       as hold_step_mv.
+       second gain stage (design notes, 7.18). Held sum 2.0 mV above
+       the enabled sum at slow_cold (1.4 mV to 4.5 mV over four
+       samples), settling 43.4 us to 50.3 us, residual at br -0.16% to
+       -0.04% (CI run). The project row prints the step as
+       hold_step_mv.
    * - 14
      - The circuit's f0 was 5.1% under the ideal, and extraction moves
        the loads in a window of plus or minus 0.8%.
      - bp_ac at every corner on the extracted core, beside the
        schematic
      - Resistor unit 310.95 um, with the cancelling capacitor on node A.
-       f0 extracted 48.62, 40.32 and 59.52 kHz at tt, slow_cold and
+       f0 extracted 48.64, 40.33 and 59.53 kHz at tt, slow_cold and
        fast_hot (CI run), against 48.66, 40.35 and 59.58 kHz on the
-       schematic, so 0.80% inside the limits at both ends.
+       schematic of commit 55926f4, so 0.8% inside the limits at both
+       ends.
    * - 15
      - The summer's follower crossed over near 0.37 MHz into 11 pF;
        the low-pass output was 27 dB short of its ideal rejection at
@@ -252,9 +250,9 @@ simulated from their extraction.
        about 22 dB short of the ideal. The error model traced the notch
        residual at fast_hot to the uncopied x current of L, and a 0.25 pF
        capacitor from node A into x of H cancels it at br. On the
-       extracted core the notch is 42.6 dB at tt, 33.0 dB at slow_cold and
+       extracted core the notch is 42.3 dB at tt, 33.0 dB at slow_cold and
        30.9 dB at fast_hot (CI run), and notch_mismatch_slow_cold gives
-       29.4 dB to 42.4 dB with one sample of ten under 30 dB, which stays
+       28.8 dB to 42.9 dB with two samples of ten under 30 dB, which stays
        listed with its attempts.
    * - 16
      - A test whose oscillator never started left done low for ever,
@@ -268,3 +266,97 @@ simulated from their extraction.
        failure and no unknown output after reset (counter_bench and
        counter_reset met). The planted fault counter_off_by_one is
        caught with 25 misses.
+
+4 Review of the drawn core
+==========================
+
+The release with the conveyors, bias_gen and test_switch drawn and
+extracted was reviewed as a whole and seven cases (17 to 23) were found.
+Cases 17, 21, 22 and 23 are repaired in this release and are given below
+with the test or run that covers each and its result. Whole-run figures
+come from the CI run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 22 50
+
+   * - Case
+     - Failing case
+     - Test or run
+     - Result now
+   * - 17
+     - The specification's clocked StrongARM comparator had been
+       replaced by a continuous-time comparator, because test_mode
+       stopped on clk edges once the latch had decided (Newton crossed
+       the clock path in one step and PSP returned NaN).
+     - test_mode at every corner and sample with the StrongARM,
+       printing the largest step that a decision leaves on node A; the
+       decision bench strongarm_decision where the run still stops
+     - The StrongARM (cells strongarm and cmp_clock_gate) is the test
+       comparator again, with its output held high while its clock is
+       gated off. test_mode drives clk as a repeated PWL with a vertex
+       every 0.5 ns through each edge, holds the step to 20 ns and runs
+       at trtol 7 (design notes, 7.28). It runs to done at tt, slow_cold
+       and fast_hot (0.30%, 0.18% and 0.28%) and in two of three tt
+       samples (0.15% and 0.93%). The third sample stops at 177.5 us,
+       so test_frequency_mismatch stays open with a 'tool:' reason. The
+       largest step that one decision leaves on node A during the count
+       is 0.054 mV, 0.036 mV and 0.47 mV, 0.039%, 0.045% and 0.21% of the
+       node A peak. strongarm_decision decides 2 mV right at every
+       corner, with a latch delay of 0.4 ns to 1.7 ns and at most
+       SDMAX mV on node A.
+   * - 18
+     - A 10 mV ripple on vdd reaches the outputs near f0 at signal level,
+       because vref is a ratio of vdd while C1 and C2 return to vss.
+     - a project row of output ripple at 1 kHz, 50 kHz and 1 MHz, every
+       corner
+     - not repaired in this release; taken up with the quiet reference
+       and the enable cycle.
+   * - 19
+     - The notch over mismatch misses 30 dB in two of ten fast_hot
+       samples and one of ten slow_cold samples.
+     - project rows of br_ac over ten samples at slow_cold and at
+       fast_hot
+     - not repaired in this release; the slow_cold row stays listed
+       with its attempts, and the fast_hot row comes with the work on
+       the notch and f0 over mismatch.
+   * - 20
+     - f0 over mismatch at fast_hot lies 0.4% inside 60 kHz.
+     - project rows of bp_ac over ten samples at slow_cold and at
+       fast_hot
+     - not repaired in this release; taken up with the notch over
+       mismatch.
+   * - 21
+     - The follower loops ran on a hand copy of the filter network, the
+       hold buffer's and the precharge regulator's margins came from
+       scratch runs only, and bias_start loaded bias_gen with the first
+       cut's currents.
+     - loop (follower_stability), keeper_loop (project rows
+       hold_buffer_stability and precharge_stability) and bias_start
+       (bias_startup), each on the shipped macro at every corner
+     - loop opens each follower at a 0 V probe on its x-to-xs
+       connection inside biquad_core by double injection. The worst
+       loop, the band-pass follower, has 65.4, 68.8 and 61.6 degrees at
+       tt, slow_cold and fast_hot. The high-pass follower had 58.1
+       degrees at fast_hot until 200 kOhm went in series with the
+       cancelling capacitor (66.1 degrees). keeper_loop gives the hold
+       buffer 103.1, 78.9 and 71.7 degrees after its driver was halved
+       and its gate capacitor raised to 15 pF (48.9 degrees at fast_hot
+       before), and the precharge regulator 82.3, 67.4 and 93.0
+       degrees. bias_start runs bias_gen inside the macro and starts in
+       2.95 us, 4.00 us and 2.33 us. No bench holds a copy of the
+       network. The enable cycle with en high, then low, then high is
+       not run (open item keeper_wakeup).
+   * - 22
+     - The circuit fault bandpass_copy_ratio was judged only on the
+       transistor row q, so nothing showed that the model sees it.
+     - project row model_q (the error model's Q, 1.7 to 2.3) and the
+       planted fault bandpass_copy_ratio, which must fail it
+     - With the fault the model's Q is 2.39 to 2.53 over the three
+       corners, and model_q fails (CI run). The nominal model Q is
+       2.017, 2.073 and 1.983.
+   * - 23
+     - .ci/run took 40.5 minutes of wall time and 180 CPU minutes on a
+       clean clone.
+     - `time bash .ci/run` on a clean clone, recorded in the README
+     - CASE23

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------
 """Write the datasheet's PNG plots into doc/ from the data files of runs.
 
-usage: plots.py --responses DIR_TT DIR_SC DIR_FH --test-mode DIR --enable DIR [--noise DIR]
+usage: plots.py [--responses DIR_TT DIR_SC DIR_FH] [--test-mode DIR] [--enable DIR] [--noise DIR]
 """
 import argparse
 import pathlib
@@ -94,14 +94,22 @@ def noise(folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--responses", nargs=3, required=True)
-    parser.add_argument("--test-mode", required=True)
-    parser.add_argument("--enable", required=True)
+    parser.add_argument("--responses", nargs=3)
+    parser.add_argument("--test-mode")
+    parser.add_argument("--enable")
     parser.add_argument("--noise")
     arguments = parser.parse_args()
-    responses(arguments.responses)
-    test_mode(arguments.test_mode)
-    enable(arguments.enable)
+
+    # Each plot is remade only from a run given for it, so one plot can
+    # follow a new run without repeating the others.
+    if not any(vars(arguments).values()):
+        parser.error("give the run folder of at least one plot")
+    if arguments.responses:
+        responses(arguments.responses)
+    if arguments.test_mode:
+        test_mode(arguments.test_mode)
+    if arguments.enable:
+        enable(arguments.enable)
     if arguments.noise:
         noise(arguments.noise)
 

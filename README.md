@@ -82,7 +82,7 @@ through the electrode's 1 MOhm (364 ms at tt, 355 ms at slow_cold and
 
 Each row of the specification is given below at every corner it is
 judged at. The figures come from the whole sign-off run in CI on a clean
-clone at commit 66e68aa (`.ci/run`, which calls
+clone at commit de090f9 (`.ci/run`, which calls
 `signoff run signoff/biquad.toml`), with the conveyors, bias_gen and
 test_switch extracted and the other blocks as schematics. signoff labels
 such a mixed netlist "on the schematic". Mismatch rows use the fixed
@@ -90,57 +90,70 @@ seeds that sign-off gives.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| f0 (kHz) | 40 to 60 | 48.62 | 40.32 | 59.52 | met on the extracted core |
-| q | 1.7 to 2.3 | 2.023 | 2.089 | 1.983 | met on the extracted core |
-| notch (dB) | at least 30 | 42.6 | 33.0 | 30.9 | met |
-| test_frequency (%) | at most 5 | 0.32 (count 164) | 0.71 (count 197) | 0.31 (count 134) | met |
-| enable_settle (us) | at most 150 | 32.2 | 45.2 | 22.5 | met |
+| f0 (kHz) | 40 to 60 | 48.64 | 40.33 | 59.53 | met on the extracted core |
+| q | 1.7 to 2.3 | 2.024 | 2.089 | 1.983 | met on the extracted core |
+| notch (dB) | at least 30 | 42.3 | 33.0 | 30.9 | met |
+| test_frequency (%) | at most 5 | 0.30 (count 164) | 0.18 (count 198) | 0.28 (count 134) | met, StrongARM |
+| enable_settle (us) | at most 150 | 32.3 | 45.0 | 22.7 | met |
 | supply_current (uA) | at most 90 | 87.3 | | | met |
-| powerdown_current (nA) | at most 200 | | | 140.7 | met |
-| model_f0 (%) | at most 3 | 0.40 | 0.49 | 0.32 | met |
+| powerdown_current (nA) | at most 200 | | | 118.0 | met |
+| model_f0 (%) | at most 3 | 0.37 | 0.47 | 0.29 | met |
 | dynamic_range (dB, stretch) | at least 56 | 46.7 | 48.3 | 44.8 | missed, listed |
-| thd (dB below, stretch) | at least 40 | 46.7 | 40.7 | 50.3 | met |
-| function_typical (dB) | -0.5 to 0.5 | -0.001 | | | met |
-| function (dB) | -1.5 to 1.5 | -0.001 | 0.180 | -0.152 | met |
-| follower_stability (deg) | at least 60 | 66.2 | 69.3 | 62.7 | met |
-| bias_startup (us) | at most 30 | 3.39 | 4.20 | 3.07 | met |
-| q_mismatch, 10 samples | 1.7 to 2.3 | 2.006 to 2.048 | | | met |
-| notch_mismatch (dB), 10 samples | at least 30 | 35.4 to 53.3 | | | met |
-| test_frequency_mismatch (%), 3 samples | at most 5 | 0.17 to 0.70 | | | met |
+| thd (dB below, stretch) | at least 40 | 46.7 | 40.7 | 50.2 | met |
+| function_typical (dB) | -0.5 to 0.5 | -0.003 | | | met |
+| function (dB) | -1.5 to 1.5 | -0.003 | 0.180 | -0.154 | met |
+| follower_stability (deg) | at least 60 | 65.4 | 68.8 | 61.6 | met, each loop broken inside the shipped core |
+| bias_startup (us) | at most 30 | 2.95 | 4.00 | 2.33 | met, bias_gen inside the macro |
+| q_mismatch, 10 samples | 1.7 to 2.3 | 2.007 to 2.047 | | | met |
+| notch_mismatch (dB), 10 samples | at least 30 | 34.9 to 56.6 | | | met |
+| test_frequency_mismatch (%), 3 samples | at most 5 | 0.15 and 0.93, third sample stops | | | open, 'tool:' row |
 | counter_bench (failures) | 0 | 0 | | | met, no corner |
 | counter_reset (unknown outputs) | 0 | 0 | | | met, no corner |
 | counter_route (violations) | 0 | 0 | | | met, no corner |
 | counter_setup_slack (ns) | at least 0 | 298.72 | | | met, worst of slow and fast |
 | counter_hold_slack (ns) | at least 0 | 0.109 | | | met, worst of slow and fast |
-| enable_after_tone (us), project row | at most 150 | 65.0 | 87.1 | 50.1 | met |
-| enable_settle_mismatch_slow_cold (us), project row, 4 samples | at most 150 | | 38.2 to 46.6 | | met, residual at br -0.11% to -0.15%, hold step 1.9 mV to 3.3 mV |
-| notch_mismatch_slow_cold (dB), project row, 10 samples | at least 30 | | 29.4 to 42.4 | | missed in one sample, listed |
+| enable_after_tone (us), project row | at most 150 | 64.9 | 87.3 | 48.1 | met |
+| enable_settle_mismatch_slow_cold (us), project row, 4 samples | at most 150 | | 43.4 to 50.3 | | met |
+| notch_mismatch_slow_cold (dB), project row, 10 samples | at least 30 | | 28.8 to 42.9 | | missed in two samples, listed |
+| hold_buffer_stability (deg), project row | at least 60 | 103.1 | 78.9 | 71.7 | met |
+| precharge_stability (deg), project row | at least 60 | 82.3 | 67.4 | 93.0 | met |
+| model_q, project row | 1.7 to 2.3 | 2.017 | 2.073 | 1.983 | met |
+| strongarm_decision_high and _low, project rows | 1 and -1 | 1, -1 | 1, -1 | 1, -1 | met |
+| strongarm_kickback (mV), project row | at most 0.2 | 0.059 | SD_SC | 0.081 | met |
 
 The project rows are these. enable_after_tone repeats the enable bench
 with a 1 uA, 5 kHz electrode tone at iin while en is low.
-enable_settle_mismatch_slow_cold runs enable over four slow_cold samples
-and prints the residual at br at the end of the run.
+enable_settle_mismatch_slow_cold runs enable over four slow_cold samples.
 notch_mismatch_slow_cold runs br_ac over ten slow_cold samples.
+hold_buffer_stability and precharge_stability open the two loops of
+vref_keeper at 0 V probes in the shipped macro (keeper_loop), with en low
+and with the precharge flag set. model_q holds the error model's Q to
+the specification's Q window. strongarm_decision runs the StrongARM in
+the macro from operating points with node A 2 mV, 10 mV and 40 mV above
+and below vref, and its rows hold the 2 mV decisions and the step that
+a decision or a reset leaves on node A at 40 mV.
 
-test_mode runs to done at every corner and in every sample. The count
-comes from a continuous-time comparator that is powered only during the
-count, and closing the loop steps node A by about 40 mV through a 1.2 pF
-part of C1, so the oscillation starts at a defined amplitude
-(doc/design_notes.rst, Sections 7.16 and 7.17). Outside CI the bench was
-also run over three samples at slow_cold and at fast_hot
-(`signoff sim signoff/biquad.toml test_mode --corner slow_cold,fast_hot`
-at commit 80cee30): 0.11% to 0.71% at slow_cold and 0.12% to 0.31% at
-fast_hot, nominal runs included, with node A at 61 mV to 78 mV and
-203 mV to 220 mV peak during the count.
+test_mode runs to done with the StrongARM at every corner. Node A peaks
+at 139 mV, 80 mV and 222 mV during the count at tt, slow_cold and
+fast_hot, and the largest step that one decision leaves on node A is
+0.054 mV (0.039% of the node A peak), 0.036 mV (0.045%) and 0.47 mV
+(0.21%). At fast_hot the few large steps lie within the 0.8 mV that
+test_mode's reltol of 1e-3 allows, and strongarm_decision reads at most
+0.081 mV there at reltol 1e-4 (design notes, Section 7.28). Of the three
+tt samples, two count 0.15% and 0.93% off, and the third stops with
+"timestep too small" at 177.5 us, which the simulator's lack of voltage
+limiting in the PSP devices causes (design notes, Sections 7.9 and
+7.28). That row stays open with a 'tool:' reason, and strongarm_decision
+stands in for it.
 
 The planted faults are listed below with their state in the CI run.
 
 | Fault | Patch | Row it must fail | State |
 |---|---|---|---|
-| bias_startup_left_on | the start-up injector's gate on vss, schematic and layout | powerdown_current | caught (19861 nA) |
-| clk_ungated | the logic clock gate held open while en is low | powerdown_current | caught (290.5 nA) |
+| bias_startup_left_on | the start-up injector's gate on vss, schematic and layout | powerdown_current | caught (19838 nA) |
+| clk_ungated | the logic clock gate held open while en is low | powerdown_current | not caught: the planted copy's powerdown run stops at 3.0 us, listed with a 'tool:' reason |
 | counter_off_by_one | the last counted edge one late, so nine periods are counted | counter_bench | caught (26 failures) |
-| bandpass_copy_ratio | B's z+ copy transistor at 14.4 um in place of 9.6 um, schematic and layout | q | caught (q 2.39 to 2.57 over the three corners) |
+| bandpass_copy_ratio | B's z+ copy transistor at 14.4 um in place of 9.6 um, schematic and layout | model_q | caught (model Q 2.39 to 2.53 over the three corners) |
 
 The layout fault mirror_drain_open is in the do_ccii configuration
 (Section 3.2).
@@ -155,14 +168,14 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
 
 | Figure | Source | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| f0 (kHz) | extracted | 48.62 | 40.32 | 59.52 |
+| f0 (kHz) | extracted | 48.64 | 40.33 | 59.53 |
 | f0 (kHz) | schematic | 48.66 | 40.35 | 59.58 |
 | f0 (kHz) | model | 48.82 | 40.52 | 59.71 |
-| q | extracted | 2.023 | 2.089 | 1.983 |
+| q | extracted | 2.024 | 2.089 | 1.983 |
 | q | schematic | 2.026 | 2.089 | 1.985 |
-| q | model | 2.018 | 2.073 | 1.983 |
-| notch (dB) | extracted | 42.6 | 33.0 | 30.9 |
-| notch (dB) | model | 40.6 | 34.5 | 30.8 |
+| q | model | 2.017 | 2.073 | 1.983 |
+| notch (dB) | extracted | 42.3 | 33.0 | 30.9 |
+| notch (dB) | model | 40.4 | 34.6 | 30.8 |
 
 ### 3.3 Changes in this release
 
@@ -199,7 +212,7 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
 
 Each drawn cell has a configuration of its own with one row on the block
 alone, run whole on 2026-12-25 at commit 60182bc and again in the CI run
-of Section 7 (commit 66e68aa) with the same worst and extreme figures.
+at commit de090f9 with the same worst and extreme figures.
 Every figure in this table comes from the cell's extraction.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot | Verdict |
@@ -345,10 +358,25 @@ the keeper of this release was not run from a supply ramp.
 | input charge current at the end (nA) | 557 | 501 | 614 |
 
 `make keeper-powerdown` runs vref_keeper alone with en low, loaded as in
-the macro, and the whole macro beside it with clk static (commit
-80cee30 with the hold replica): the keeper draws 77.3 nA at fast_hot
-(divider 15.3 nA, hold buffer 49.2 nA), 3.2 nA at tt and 0.18 nA at
-slow_cold, and the macro 132.1 nA at fast_hot.
+the macro, and the whole macro beside it with clk static (working copy
+of commit 0020c21, with the hold driver of this release): the keeper
+draws 59.8 nA at fast_hot (divider 15.3 nA, hold buffer 31.7 nA),
+2.4 nA at tt and 0.13 nA at slow_cold, and the macro 115.9 nA at
+fast_hot.
+
+benches/extra/enable_fall.sp lowers en at 1 us with 0.2 ns steps and
+prints the charge above the enabled current at each output pin
+(`scripts/run_extra.sh benches/extra/enable_fall.sp CORNER DIR`, circuit
+of commit 6c2d86d). At fast_hot it is 0.12 fC at bp, 3.6 fC at lp,
+3.8 fC at hp and 4.7 fC at br, and at tt at most 3.4 fC, against 53 fC
+to 131 fC that reach each next-stage mirror anyway as the output decays
+(design notes, Sections 7.24 and 7.30).
+
+benches/extra/comparator_edges.sp is the reduced deck of the comparator's
+clock path (logic_supply, cmp_clock_gate, strongarm, node A as a sine,
+the sequencer co-simulated). It reproduces the clock-edge stops of
+test_mode in under a minute, and runs to done at the three corners with
+test_mode's clock source and 20 ns step (design notes, Section 7.28).
 
 `make tracking` sweeps y over vref plus or minus 0.15 V with R1 on x of
 L and R2 on x of B, at slow_cold and the crossings (commit c1f11e4).
@@ -439,17 +467,24 @@ the 120-minute budget of the whole run.
 ## 9 What was not run
 
 - test_mode over mismatch at slow_cold and fast_hot is not part of the
-  whole run (the locked row runs its samples at tt); it was run once
-  outside CI (Section 3).
+  whole run (the locked row runs its samples at tt), and was not run
+  with the StrongARM outside it either. One of the three tt samples
+  stops with "timestep too small" and stays open with a 'tool:' reason.
+- The planted fault clk_ungated is not caught, because the planted
+  copy's powerdown run stops on the ungated clock (a 'tool:' item).
 - The stretch row dynamic_range is missed (44.8 dB to 48.3 dB against
   56 dB, noise from f0/10 to 10 f0). Three filter attempts on the bias
   lines gained at most 1.3 dB and were not kept.
-- The hold buffer's loop margin comes from scratch AC runs only, and no
-  bench turns en off after a run with en high (the hold line's wake-up).
+- No bench turns en off after a run with en high and then on again (the
+  hold line's wake-up and the enable cycle).
+- The whole macro was not run from a supply ramp with this release's
+  keeper.
 - The top level, the passives and the blocks other than the conveyors,
   bias_gen and test_switch are not drawn.
-- The crossings were run once, outside CI, and not over mismatch; the
-  supply bench's operating point fails at slow_cold_1v32.
+- The crossings were run once, outside CI, before this release's
+  changes, and not over mismatch; the supply bench's operating point
+  fails at slow_cold_1v32.
+- `.ci/run` takes more than its 120-minute CPU budget (Section 8).
 
 doc/design_review.rst gives the review findings with the test that covers
 each, and doc/design_notes.rst the design failures met on the way.
