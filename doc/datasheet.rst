@@ -142,7 +142,7 @@ The sign-off corners are these.
 
 The table below gives every row of the specification, and the project's
 own rows, at every corner at which it is judged. Unless noted, the figures come from the whole
-sign-off run in CI on a clean clone at commit de090f9, in which the
+sign-off run in CI on a clean clone at commit d3c0ca6, in which the
 conveyors, bias_gen and test_switch are simulated from their extracted
 layout (wiring capacitance) and the other blocks from their schematics
 with estimated wire loads. The source column says whether a figure comes
@@ -338,7 +338,7 @@ logic simulation or flow.
    * - StrongARM step on node A at 40 mV (mV)
      - at most 0.2
      - 0.059
-     - SD_SC
+     - 0.043
      - 0.081
      - extracted core
      - met
@@ -420,12 +420,12 @@ a set offset from vref).
      - fast_hot
    * - Latch delay after the clock edge, 2 mV to 40 mV offset (ns)
      - 0.40 to 0.56
-     - 0.92 to 1.73
+     - 0.92 to 1.69
      - 0.26 to 0.35
-   * - Step on node A from one decision (mV)
-     - DEC_TT
-     - DEC_SC
-     - DEC_FH
+   * - Largest step on node A from a decision or a reset (mV)
+     - 0.059
+     - 0.043
+     - 0.081
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +622,8 @@ each.
    * - bandpass_corners.png
      - the band-pass response at the three corners, the same runs
    * - test_mode_tt.png
-     - node A and done during the test sequence at tt, the CI run at
-       commit 66e68aa
+     - node A and done during the test sequence at tt, with the
+       StrongARM, the CI run at commit d3c0ca6
    * - enable_tt.png
      - the four output currents after en rises at 10 us, tt, the CI run
    * - bp_noise_tt.png

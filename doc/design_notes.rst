@@ -1207,9 +1207,9 @@ at en fall is 4.72 fC at br at fast_hot and 2.17 fC at tt (3.8 fC and
 7.31 Cost of the whole run
 --------------------------
 
-With the StrongARM each test_mode run takes 8.7 to 13 CPU minutes
-(Section 7.28), and the six runs of the rows take about half of the
-CPU time of `.ci/run`. The following were tried to cut it, each with
+With the StrongARM each test_mode run takes 7.6 to 14.2 CPU minutes
+in the CI run at commit d3c0ca6 (Section 7.28), and the six runs of
+the rows take 65.0 of the 142.3 CPU minutes of `.ci/run`. The following were tried to cut it, each with
 its result.
 
 1. A clock vertex every 1 ns through each edge in place of 0.5 ns
@@ -1227,11 +1227,27 @@ its result.
    br_ac, filter_tran and strongarm_decision, against the operating
    points that fall to the transient search at slow_cold. Five of the
    eleven br_ac runs at slow_cold still fell back, the nominal one among
-   them, which had not before. Not kept.
+   them, which had not before. Not kept in bp_ac, br_ac and filter_tran.
+   strongarm_decision keeps them, because in the CI run at commit
+   6c2d86d three of its six operating points at slow_cold came from the
+   transient search with node A 400 mV to 470 mV below vref, and its
+   kickback row failed on them. With the start values every offset is
+   reached at the three corners.
 4. filter_tran with its step capped at 1/200 of the tone period in
    place of 1/400. Gain and harmonics were unchanged (0.178 dB and
    40.72 dB at slow_cold). The one run was made beside a CI run and
    showed no saving that could be told from the load (384 s against
    241 s on a lighter machine). Not kept.
+
+5. Start values at vref for the hold line and for the node between the
+   cancelling capacitor and its resistor in the loop bench, whose eight
+   operating points at slow_cold all fell to the transient search in
+   the CI run at commit 6c2d86d (7.6 minutes). The run at slow_cold
+   then took 1.5 minutes with the same margins (`signoff sim loop` on
+   the working copy of commit de090f9), and 1.7 minutes in the CI run
+   at commit d3c0ca6. Kept. The same start
+   for the cancelling capacitor's node in br_ac moved the fallbacks to
+   other slow_cold samples (two where there had been three) and was not
+   kept.
 
 The CPU time of the whole run is given in the README, Section 8.

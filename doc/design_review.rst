@@ -11,7 +11,7 @@ severity, the fix now in the design and the test or run that covers it.
 The result column gives the state of this release, with the conveyors,
 bias_gen and test_switch extracted. Figures at the three corners come
 from the whole sign-off run named in the README's results table (the
-CI run at commit de090f9).
+CI run at commit d3c0ca6).
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,7 @@ come from the CI run named in the README's results table.
        is 0.054 mV, 0.036 mV and 0.47 mV, 0.039%, 0.045% and 0.21% of the
        node A peak. strongarm_decision decides 2 mV right at every
        corner, with a latch delay of 0.4 ns to 1.7 ns and at most
-       SDMAX mV on node A.
+       0.081 mV on node A.
    * - 18
      - A 10 mV ripple on vdd reaches the outputs near f0 at signal level,
        because vref is a ratio of vdd while C1 and C2 return to vss.
@@ -359,4 +359,11 @@ come from the CI run named in the README's results table.
      - .ci/run took 40.5 minutes of wall time and 180 CPU minutes on a
        clean clone.
      - `time bash .ci/run` on a clean clone, recorded in the README
-     - CASE23
+     - The whole `.ci/run` on a clean clone of commit d3c0ca6 took
+       23 min 53 s of wall time, under 30 minutes, and 142.3 CPU
+       minutes, over the 120 of the budget. The six test_mode runs with
+       the StrongARM take 65.0 of them (7.6 to 14.2 minutes each against
+       the 6 asked for), because the clock edges that let them pass
+       cost about 210 time points a clock period. The overrun is listed
+       as ci_cpu_budget with its attempts (design notes, 7.31), and the
+       README gives each bench's CPU time at each corner.

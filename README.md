@@ -82,7 +82,7 @@ through the electrode's 1 MOhm (364 ms at tt, 355 ms at slow_cold and
 
 Each row of the specification is given below at every corner it is
 judged at. The figures come from the whole sign-off run in CI on a clean
-clone at commit de090f9 (`.ci/run`, which calls
+clone at commit d3c0ca6 (`.ci/run`, which calls
 `signoff run signoff/biquad.toml`), with the conveyors, bias_gen and
 test_switch extracted and the other blocks as schematics. signoff labels
 such a mixed netlist "on the schematic". Mismatch rows use the fixed
@@ -119,7 +119,7 @@ seeds that sign-off gives.
 | precharge_stability (deg), project row | at least 60 | 82.3 | 67.4 | 93.0 | met |
 | model_q, project row | 1.7 to 2.3 | 2.017 | 2.073 | 1.983 | met |
 | strongarm_decision_high and _low, project rows | 1 and -1 | 1, -1 | 1, -1 | 1, -1 | met |
-| strongarm_kickback (mV), project row | at most 0.2 | 0.059 | SD_SC | 0.081 | met |
+| strongarm_kickback (mV), project row | at most 0.2 | 0.059 | 0.043 | 0.081 | met |
 
 The project rows are these. enable_after_tone repeats the enable bench
 with a 1 uA, 5 kHz electrode tone at iin while en is low.
@@ -212,7 +212,7 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
 
 Each drawn cell has a configuration of its own with one row on the block
 alone, run whole on 2026-12-25 at commit 60182bc and again in the CI run
-at commit de090f9 with the same worst and extreme figures.
+at commit d3c0ca6 with the same worst and extreme figures.
 Every figure in this table comes from the cell's extraction.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot | Verdict |
@@ -427,42 +427,51 @@ $PDK_ROOT:
 signoff prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in signoff/pending, which CI prints. In the CI run on a clean clone at
-commit 66e68aa (.ci/run, exit 0) the macro's configuration ended in
-SIGNOFF OPEN, with notch_mismatch_slow_cold and the stretch row
-dynamic_range missed and listed, do_ccii in SIGNOFF OPEN, and bias_gen
-and test_switch in SIGNOFF PASS. The four planted faults of the macro
-were caught there, and the layout fault of do_ccii too. Two earlier CI
-runs of this release are not the record: the one at commit 7effa01
-passed, but one slow_cold sample of br_ac found no operating point
-(design notes, 7.22), and the one at commit 55926f4 was stopped in its
-fault runs for the reason given there. The commits after 66e68aa change
-only documents, plots and the wording of the open items.
+commit d3c0ca6 (.ci/run, exit 0) the macro's configuration ended in
+SIGNOFF OPEN, with notch_mismatch_slow_cold, test_frequency_mismatch
+(one tt sample stops in the simulator), the stretch row dynamic_range
+and the planted fault clk_ungated open and listed, do_ccii in SIGNOFF
+OPEN on its mismatch row, and bias_gen and test_switch in SIGNOFF PASS.
+The other three planted faults of the macro were caught, and the layout
+fault of do_ccii too. The CI run before it, at commit 6c2d86d, is not the
+record: its strongarm_decision runs at slow_cold started from false
+operating points (design notes, 7.31), and its loop run at slow_cold
+took 7.6 minutes on the transient search.
 
 ## 8 CPU time
 
-The CPU time of each bench in the CI run at commit 66e68aa is given below
-in minutes, as the time from the start of each ngspice run or command to
-its last output, with eight single-threaded runs on eight cores and
-nothing beside them. The runs of the rows take 102.1 minutes, and those
-of the four planted faults 13.9 more (powerdown twice at fast_hot,
-bp_ac at the three corners and the counter bench), 116.0 in all, under
-the 120-minute budget of the whole run.
+`time bash .ci/run` on a clean clone of commit d3c0ca6, on eight cores
+with nothing beside it, took 23 min 53 s of wall time and 142.3 CPU
+minutes of user time (0.8 minutes of system time), over the 120-minute
+budget. It is listed as ci_cpu_budget with the attempts to cut it
+(design notes, Section 7.31). The six test_mode runs with the StrongARM
+take 65.0 of those minutes.
 
-| Bench | tt | slow_cold | fast_hot | samples |
-|---|---|---|---|---|
-| bp_ac | 0.20 | 0.30 | 0.17 | 0.17 to 0.23 each (10 at tt) |
-| br_ac | 0.29 | 0.45 | 0.25 | 0.28 to 0.35 each (10 at tt), 0.37 to 1.57 each (10 at slow_cold) |
-| filter_tran | 3.11 | 3.70 | 2.59 | |
-| test_mode | 7.80 | 10.54 | 7.65 | 7.63 to 8.90 each (3 at tt) |
-| enable | 0.88 | 0.94 | 0.78 | 0.93 to 1.57 each (4 at slow_cold) |
-| enable_tone | 1.77 | 1.77 | 1.56 | |
-| supply | 3.09 | | | |
-| powerdown | | | 2.94 | |
-| loop | 0.53 | 0.56 | 0.44 | |
-| bias_start | 1.20 | 1.16 | 1.22 | |
-| model | 0.80 | 3.24 | 0.74 | |
-| counter_sim | 0.00 | | | |
-| counter_flow | 1.73 | | | |
+The table gives the CPU time of each bench in that run in minutes, as
+the time from the start of each single-threaded ngspice run or command
+to its last output. The runs of the rows take 131.9 minutes, and those
+of the four planted faults 7.1 more (powerdown twice at fast_hot, the
+model at the three corners and the counter bench). The remaining 3.3
+minutes are the build, the project's tests and the three configurations
+of the drawn cells.
+
+| Bench | tt | slow_cold | fast_hot | samples | all |
+|---|---|---|---|---|---|
+| bp_ac | 0.19 | 0.30 | 0.16 | 0.19 to 0.27 each (10 at tt) | 2.9 |
+| br_ac | 0.35 | 0.45 | 0.28 | 0.29 to 0.45 each (10 at tt), 0.43 to 2.15 each (10 at slow_cold) | 13.9 |
+| filter_tran | 3.14 | 4.08 | 2.86 | | 10.1 |
+| test_mode | 11.56 | 14.15 | 9.53 | 7.64 to 11.16 each (3 at tt) | 65.0 |
+| strongarm_decision | 1.95 | 2.11 | 1.69 | | 5.7 |
+| enable | 0.91 | 0.95 | 0.92 | 1.10 to 1.83 each (4 at slow_cold) | 8.1 |
+| enable_tone | 1.72 | 2.00 | 1.80 | | 5.5 |
+| supply | 3.18 | | | | 3.2 |
+| powerdown | | | 3.15 | | 3.1 |
+| loop | 1.31 | 1.68 | 0.91 | | 3.9 |
+| keeper_loop | 0.51 | 0.40 | 0.56 | | 1.5 |
+| bias_start | 0.99 | 0.92 | 0.80 | | 2.7 |
+| model | 0.67 | 3.31 | 0.61 | | 4.6 |
+| counter_sim | 0.00 | | | | 0.0 |
+| counter_flow | 1.61 | | | | 1.6 |
 
 ## 9 What was not run
 
