@@ -445,7 +445,12 @@ with nothing beside it, took 23 min 53 s of wall time and 142.3 CPU
 minutes of user time (0.8 minutes of system time), over the 120-minute
 budget. It is listed as ci_cpu_budget with the attempts to cut it
 (design notes, Section 7.31). The six test_mode runs with the StrongARM
-take 65.0 of those minutes.
+take 65.0 of those minutes. A second run on a clean clone of commit
+b6cb0d1, which changes only documents and the wording of the open
+items, ended with the same verdicts in 26 min 3 s of wall time and
+155.2 CPU minutes. Its runs fell to the transient search in the same
+places, and each bench took about 8% longer, so the machine's own speed
+moves the total by that much.
 
 The table gives the CPU time of each bench in that run in minutes, as
 the time from the start of each single-threaded ngspice run or command
