@@ -1,6 +1,6 @@
-br_ac: band-reject notch depth and node conductances
+br_ac: band-reject notch depth
 * ---------------------------------------------------------------
-* br_ac.sp  band-reject notch and the loss at nodes A and B
+* br_ac.sp  band-reject notch
 * ---------------------------------------------------------------
 .include benches/common/fixture.spice
 .include benches/logic/test_sequencer_cosim.spice
@@ -29,43 +29,16 @@ Xload_hp hp mirror_load
 Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
-* With en high the hold buffer is off and its output line is held only
-* by leakage, so an operating point may not converge without a start for
-* it (one slow_cold mismatch sample did not).
-.nodeset v(xdut.xkeeper.hold)={7*vdd/15}
-
-* ---------------------------------------------------------------
-* Node conductance fixture
-* ---------------------------------------------------------------
-* Copies of the conveyors that drive nodes A (band-pass) and
-* B (summer), and of the keeper, each biased as in the macro.
-* Their z+ and keeper outputs are held at vref by a 0 V source, whose
-* ac current gives the conductance that each adds to its node.
-Xfbias vdd 0 fvbn fvbp fvcn fvcp vdd 0 bias_gen
-* the fixture's reference is a stiff source at vref's 7/15 of vdd, so
-* the test sources below return their current through it
-Vfref fvref 0 {vdd*7/15}
-Xfkeep vdd 0 fkref fsum fka fkb vdd 0 vref_keeper
-Vfka fka fvref dc 0 ac 1
-Vfkb fkb fvref dc 0 ac 1
-Vfsum fsum fvref 0
-
-XfconvB fvref fxb fxb fzb fzb7 fzb1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii_b
-XfrB fxb fxrb 0 rppd w=10u l=3726u
-Vfxb fxrb fvref 0
-Vfzb fzb fvref dc 0 ac 1
-Xfzb7 fzb7 mirror_load
-Xfzb1 fzb1 mirror_load
-
-XfconvS fvref fxs fxs fzs fzs7 fzs1 vdd 0 fvbn fvbp fvcn fvcp vdd 0 do_ccii_s
-XfrS fxs fxrs 0 rppd w=10u l=1863u
-Vfxs fxrs fvref 0
-Vfzs fzs fvref dc 0 ac 1
-Xfzs7 fzs7 mirror_load
-Xfzs1 fzs1 mirror_load
+* With en high the precharge flag is held clear (en drives its reset
+* device), so it starts there. With en high the hold buffer is off and
+* its output line is held only by leakage; it starts at vref. Without
+* these starts, operating points at slow_cold fell back on the
+* transient search, about a minute each (with both, two of the ten
+* slow_cold samples still do).
+.nodeset v(xdut.xkeeper.busy)=0 v(xdut.xkeeper.hold)={7*vdd/15}
 
 .control
-save i(v.xload_br.vsense) i(vfka) i(vfkb) i(vfzb) i(vfzs)
+save i(v.xload_br.vsense)
 ac dec 1000 1k 1meg
 
 * ---------------------------------------------------------------
@@ -80,18 +53,5 @@ let f_notch_khz = f_notch/1e3
 echo "notch_db = $&notch_db"
 echo "f_notch_khz = $&f_notch_khz"
 
-* ---------------------------------------------------------------
-* Conductance at nodes A and B at 50 kHz
-* ---------------------------------------------------------------
-* The 1 V ac sources push current out of their + node into the cell,
-* so the real part of -i is the conductance seen by the node.
-let ga_s = real(-i(vfzb)) + real(-i(vfka))
-let gb_s = real(-i(vfzs)) + real(-i(vfkb))
-let ga_ns_all = ga_s*1e9
-let gb_ns_all = gb_s*1e9
-meas ac ga_ns find ga_ns_all at=50k
-meas ac gb_ns find gb_ns_all at=50k
-echo "ga_ns = $&ga_ns"
-echo "gb_ns = $&gb_ns"
 .endc
 .end

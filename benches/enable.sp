@@ -76,11 +76,12 @@ echo "sum_en_high_v = $&value"
 * En-low operating point and the enable transient
 * ---------------------------------------------------------------
 alter @ven[pwl] = [ 0 0 10u 0 10.005u $&supply 1 $&supply ]
-op
-let value = v(iin)
-echo "sum_en_low_v = $&value"
-
 tran 20n 310u 0 100n
+* The transient starts from the en-low operating point, so its first
+* point gives the sum node with en low without an operating point of
+* its own.
+let value = v(iin)[0]
+echo "sum_en_low_v = $&value"
 
 * ---------------------------------------------------------------
 * Currents and final values for the settling script

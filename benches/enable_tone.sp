@@ -78,11 +78,12 @@ echo "sum_en_high_v = $&value"
 * En-low operating point and the enable transient
 * ---------------------------------------------------------------
 alter @ven[pwl] = [ 0 0 500u 0 500.005u $&supply 1 $&supply ]
-op
-let value = v(iin)
-echo "sum_en_low_v = $&value"
-
 tran 20n 800u 0 100n
+* The transient starts from the en-low operating point, so its first
+* point gives the sum node with en low without an operating point of
+* its own.
+let value = v(iin)[0]
+echo "sum_en_low_v = $&value"
 * sum's excursion from vref under the tone, and vref's own
 let sum_offset = abs(v(iin) - v(xdut.vref))
 meas tran sum_peak max sum_offset from=100u to=500u

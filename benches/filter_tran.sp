@@ -30,6 +30,13 @@ Xload_hp hp mirror_load
 Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
+* With en high the precharge flag is held clear (en drives its reset
+* device), so it starts there. With en high the hold buffer is off and
+* its output line is held only by leakage; it starts at vref. With the
+* flag's start alone, each of the three operating points at slow_cold
+* fell back on the transient search, about a minute each.
+.nodeset v(xdut.xkeeper.busy)=0 v(xdut.xkeeper.hold)={7*vdd/15}
+
 .control
 save i(v.xload_bp.vsense) i(v.xload_lp.vsense) i(v.xload_hp.vsense) i(v.xload_br.vsense) v(xdut.nodea) v(xdut.nodeb) v(xdut.vref)
 
@@ -51,16 +58,18 @@ print f0 > tone_f0.txt
 * Tone at f0
 * ---------------------------------------------------------------
 * Scalars pass between analyses as variables, since each analysis
-* starts a plot of its own. 10 periods settle the 13 us envelope and
-* 8 more are analysed.
+* starts a plot of its own. 6 periods settle the envelope, whose time
+* constant 2Q/omega0 is 13 us at tt and 16 us at slow_cold (9 time
+* constants or more, a residue under 1e-4 of the tone), and 8 more are
+* analysed.
 set f0_value = "$&f0"
 foreach tone 1 0.935
   let f_tone = $f0_value*$tone
   let period = 1/f_tone
   set t_step = "$&period"
-  let t_stop = 18*period
+  let t_stop = 14*period
   set t_stop = "$&t_stop"
-  let t_from = 10*period
+  let t_from = 6*period
   set t_from = "$&t_from"
   let t_step = period/400
   set t_step = "$&t_step"

@@ -16,17 +16,21 @@ Ven   en_s   0 pwl(0 0 1u 0 1.005u {vdd} 1 {vdd})
 Xen   en_s   en digital_pin
 Vtest test_s 0 0
 Xtest test_s test digital_pin
-* The clock is a repeated PWL with a vertex every 0.5 ns through each
-* 5 ns edge and 2 ns past it. Each vertex is a breakpoint, so the steps
-* across the clock edges stay short and the rest of the period is not
-* held to them. With the pulse source the run stopped with "timestep
-* too small" on a clock edge once the comparator had decided.
-Vclk  clk_s  0 pwl(0n 0 500n 0 500.5n {0.1*vdd} 501n {0.2*vdd} 501.5n {0.3*vdd} 502n {0.4*vdd}
+* The clock is two sources in series. Until the comparator's clock
+* can start (the sequencer enables it 60 clk cycles after en, and it
+* first rises at 65.5 us), only the logic's input sees clk, and a pulse
+* source serves: 62 pulses, the last of which falls at 62 us. From
+* there a repeated PWL takes over, with a vertex every 0.5 ns through
+* each 5 ns edge. Each vertex is a breakpoint, so the steps across the
+* clock edges stay short and the rest of the period is not held to
+* them. With the pulse source throughout, the run stopped with
+* "timestep too small" on a clock edge once the comparator had decided.
+Vclka clk_s  clk_m pulse(0 {vdd} 500n 5n 5n 495n 1u 62)
+Vclkb clk_m  0 pwl(0n 0 500n 0 500.5n {0.1*vdd} 501n {0.2*vdd} 501.5n {0.3*vdd} 502n {0.4*vdd}
 + 502.5n {0.5*vdd} 503n {0.6*vdd} 503.5n {0.7*vdd} 504n {0.8*vdd} 504.5n {0.9*vdd} 505n {vdd}
-+ 505.5n {vdd} 506n {vdd} 506.5n {vdd} 507n {vdd} 1000n {vdd} 1000.5n {0.9*vdd}
++ 1000n {vdd} 1000.5n {0.9*vdd}
 + 1001n {0.8*vdd} 1001.5n {0.7*vdd} 1002n {0.6*vdd} 1002.5n {0.5*vdd} 1003n {0.4*vdd} 1003.5n {0.3*vdd}
-+ 1004n {0.2*vdd} 1004.5n {0.1*vdd} 1005n 0 1005.5n 0 1006n 0 1006.5n 0
-+ 1007n 0 1500n 0) r=500n
++ 1004n {0.2*vdd} 1004.5n {0.1*vdd} 1005n 0 1500n 0) r=500n td=62u
 Xclk  clk_s  clk digital_pin
 
 Isig norton 0 dc 0 ac 1

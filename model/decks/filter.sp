@@ -39,6 +39,11 @@ Hbp_out bp_out 0 Vbp_sense 1
 .nodeset v(xdut.xs_s)={vref_start} v(xdut.xs_b)={vref_start}
 .nodeset v(xdut.xs_l)={vref_start} v(xdut.xs_h)={vref_start}
 
+* With en high the precharge flag is held clear (en drives its reset
+* device), so it starts there. Without the start, operating points at
+* slow_cold fell back on the transient search, about a minute each.
+.nodeset v(xdut.xkeeper.busy)=0
+
 .control
 ac dec 1000 1k 1meg
 
