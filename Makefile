@@ -16,7 +16,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include logic.mk
 
-.PHONY: all venv build layout extract own-rules filter filter-mismatch test signoff counter-flow tracking responses powerup macro-powerup $(MACRO_POWERUP_RUNS) keeper-powerdown crossings $(CROSSING_RUNS) width model-temperature model-thd pictures clean
+.PHONY: all venv build start-values layout extract own-rules filter filter-mismatch test signoff counter-flow tracking responses powerup macro-powerup $(MACRO_POWERUP_RUNS) keeper-powerdown crossings $(CROSSING_RUNS) width model-temperature model-thd pictures clean
 
 all: build
 
@@ -79,6 +79,14 @@ test: build own-rules
 
 signoff: build
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------
+# Operating-point start values
+# ---------------------------------------------------------------
+# Rewrites benches/common/start_en_high.spice from the macro's operating
+# point at tt; run it after a change of the cells and commit the result.
+start-values: logic
+	$(PYTHON) scripts/start_values.py
 
 # ---------------------------------------------------------------
 # Test sequencer through the stock OpenROAD flow

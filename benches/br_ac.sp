@@ -29,13 +29,13 @@ Xload_hp hp mirror_load
 Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
-* With en high the precharge flag is held clear (en drives its reset
-* device), so it starts there. With en high the hold buffer is off and
-* its output line is held only by leakage; it starts at vref. Without
-* these starts, operating points at slow_cold fell back on the
-* transient search, about a minute each (with both, two of the ten
-* slow_cold samples still do).
-.nodeset v(xdut.xkeeper.busy)=0 v(xdut.xkeeper.hold)={7*vdd/15}
+* Every node of the macro starts at its operating point at tt, taken as
+* a fraction of vdd (benches/common/start_en_high.spice, written by
+* scripts/start_values.py). From zero each operating point took 2000 to
+* 12000 Newton iterations, and at slow_cold often ngspice's transient
+* search; from these values it takes some tens. The values only start
+* the search, which then iterates the real circuit to its tolerances.
+.include benches/common/start_en_high.spice
 
 .control
 save i(v.xload_br.vsense)

@@ -32,6 +32,12 @@ Xload_hp hp mirror_load
 Xload_br br mirror_load
 Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 
+* Every node of the macro starts at its operating point at tt with en
+* high, taken as a fraction of vdd (benches/common/start_en_high.spice,
+* written by scripts/start_values.py); the start values below, written
+* after it, replace it at their nodes.
+.include benches/common/start_en_high.spice
+
 * The precharge flag is a latch that an operating point may find set.
 * Long after supply-up it is clear, so the en-low state starts there.
 .nodeset v(xdut.xkeeper.busy)=0

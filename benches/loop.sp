@@ -39,17 +39,14 @@ Iinj_b 0 xdut.xs_b dc 0 ac 0
 Iinj_l 0 xdut.xs_l dc 0 ac 0
 Iinj_h 0 xdut.xs_h dc 0 ac 0
 
-* Each ac run repeats the operating point. At slow_cold it fell back on
-* the transient operating point in every run (about a minute each) until
-* the filter nodes and the four xs nodes started at vref. It fell back
-* again in a later CI run, until the hold line and the node between the
-* cancelling capacitor and its resistor started there too.
-.param vref_start = {7*vdd/15}
-.nodeset v(iin)={vref_start} v(xdut.nodea)={vref_start} v(xdut.nodeb)={vref_start}
-.nodeset v(xdut.xb)={vref_start} v(xdut.xl)={vref_start} v(xdut.hx)={vref_start}
-.nodeset v(xdut.xs_s)={vref_start} v(xdut.xs_b)={vref_start}
-.nodeset v(xdut.xs_l)={vref_start} v(xdut.xs_h)={vref_start}
-.nodeset v(xdut.cn)={vref_start} v(xdut.xkeeper.hold)={vref_start}
+* Every node of the macro starts at its operating point at tt, taken as
+* a fraction of vdd (benches/common/start_en_high.spice, written by
+* scripts/start_values.py). From zero each operating point took 2000 to
+* 12000 Newton iterations, and at slow_cold often ngspice's transient
+* search; from these values it takes some tens. The values only start
+* the search, which then iterates the real circuit to its tolerances.
+.include benches/common/start_en_high.spice
+.nodeset v(iin)={7*vdd/15}
 
 * ---------------------------------------------------------------
 * Double injection, one loop at a time

@@ -1250,4 +1250,95 @@ its result.
    other slow_cold samples (two where there had been three) and was not
    kept.
 
+The second round below was run with `signoff sim` on working copies of
+commit 969258a, each test_mode change over all six runs of the rows
+(tt with its three samples, slow_cold and fast_hot) and each other
+change at the corners named. Up to twelve runs shared the eight cores,
+so the counts of Newton iterations and time points, which ngspice gives
+with ``rusage``, are the measure here rather than seconds. At tt the
+test_mode run of commit 969258a took 53918 time points and 152683
+Newton iterations: about 103 points in each clock period before the
+count and 211 during it, of which 70 to 78 lie on each edge and about
+27 in each flat half period.
+
+6. The clock as a pulse source (four corners a period) until the
+   comparator's clock can start, and the dense PWL only from 62 us (the
+   comparator's clock first rises at 65.5 us). Before the count a period
+   then holds about 104 points. slow_cold stopped at 78.51 us, 9.4 ns
+   into a rising edge, and the first tt sample at 246.50 us. Not kept
+   alone.
+7. (6) without the four vertices in the 2 ns after each edge. Every one
+   of the six runs reached done: 0.30% at tt, 0.04% to 0.93% in the
+   samples, 0.69% at slow_cold and 0.28% at fast_hot. At tt the run took
+   41696 points and 128542 iterations, 23% and 16% fewer. Kept.
+8. The falling edge as one 5 ns ramp, the rising edge dense. Every run
+   stopped on a falling edge, 2.0 ns to 2.4 ns into it (110.002 us at
+   tt, 71.002 us at fast_hot, 87.002 us at slow_cold). Not kept.
+9. The step cap at 40 ns in place of 20 ns on (7). Every run stopped at
+   the first vertex of a rising edge (85.50 us at tt, 104.50 us in the
+   first tt sample, 73.50 us at fast_hot, 245.50 us at slow_cold); with a
+   vertex 20 ns before each edge as well, two tt samples stopped at
+   2.26 us and 2.29 us, during the enable transient. Not kept.
+10. Dense vertices only from 0.3 to 0.7 of the supply, with 1.5 ns ramps
+    on either side. The nominal tt run stopped at 207.504 us and the
+    second sample at 223.504 us, 3.5 ns into a rising edge. Not kept.
+11. A start value of 0 V for the precharge flag in the benches that run
+    with en high, where en holds the flag clear. The model's filter deck
+    at slow_cold, whose three operating points each took about
+    12300 iterations and the transient search, then took about 3000,
+    and the model bench 0.86 CPU minutes against 3.0 (`signoff sim
+    model`, nothing else running), with the same figures. filter_tran at
+    slow_cold fell back three times with the flag's start alone and not
+    at all with the hold line's start at vref beside it (3.4 against
+    5.3 CPU minutes, gain 0.1796 dB and harmonics 40.72 dB as before).
+    br_ac at slow_cold fell back in two of eleven runs with both starts,
+    in four with the cancelling capacitor's node at vref as well, in five
+    without the hold line's start and in six with it at 0 V; without the
+    node-conductance fixture (12) it fell back in four. Operating points
+    one at a time show that each choice rescues some samples and loses
+    others: of samples 1, 2, 6 and 9, three converged directly with the
+    flag's start alone and three with all three starts. Kept: the flag
+    and the hold line in br_ac, filter_tran and the model's filter deck.
+    Going straight to ngspice's transient search (``optran 0 0 0``)
+    failed with "timestep too small". Neither gmin stepping with factors
+    of 3 to 1000 nor reltol 1e-3 cut the 2000 to 3600 iterations of an
+    operating point that converges.
+12. br_ac without the fixture of conveyor copies that printed gA and gB
+    (the error model prints them at every corner from the conveyor
+    characterisation, as the plan asks): a run at slow_cold took 19.7 s
+    against 28.2 s with the same notch (35.143 dB). filter_tran settles
+    six periods (9 time constants of the envelope or more) in place of
+    ten before its eight analysed ones, with the same gain, harmonics
+    and swings at the three corners, and the enable benches read the
+    en-low sum from the first point of their transient in place of an
+    operating point of their own. Kept.
+13. Start values for every node of the project's own cells inside the
+    macro, taken from its operating point with en high at tt as a
+    fraction of vdd (benches/common/start_en_high.spice, written by
+    scripts/start_values.py, `make start-values`). An operating point of
+    the whole macro that took 2075 Newton iterations at tt took 16 from
+    all its nodes, and slow_cold sample 6 of br_ac, which had taken the
+    transient search for five minutes in the CI run at commit 2058d71,
+    took 29. In bp_ac, br_ac, filter_tran, loop, supply and the model's
+    filter deck every row then read as in that CI run (f0 48.6353 kHz,
+    q 2.02351, notch 42.2994 dB at tt and 28.750 dB to 42.930 dB over
+    the slow_cold samples, follower margins 65.43 and 61.60 degrees, the
+    model to the last digit printed), and the slow_cold runs of br_ac,
+    eleven in all, took 1.2 CPU minutes against 11 to 15. Kept there.
+    A second file from the en-low operating point made the enable
+    bench's operating points fall back more often at slow_cold (8.3
+    against 6.4 CPU minutes for its five runs there), since the en-low
+    state runs on picoamperes there. The en-high file with the enable
+    benches' own en-low start values written after it left none of
+    those five runs on the transient search (4.6 CPU minutes, settling
+    44.97 us and 43.36 us to 50.32 us as before), and enable and
+    enable_tone keep that. In the supply bench, with the logic as cell
+    transistors, the file sent the operating point to source stepping
+    and the run took longer than without it, and in strongarm_decision
+    it landed the 40 mV operating point at slow_cold with node A 405 mV
+    below vref, with the bench's own start values after it as well;
+    neither keeps it. powerdown, bias_start and keeper_loop, which run
+    with en low, and test_mode, whose every change moves where the
+    solver stops (items 6 to 10), keep their own start values.
+
 The CPU time of the whole run is given in the README, Section 8.

@@ -31,18 +31,14 @@ Xcount c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 done count_loads
 * into one volt per ampere by a noiseless CCVS.
 Hbp_out bp_out 0 Vbp_sense 1
 
-* Without a start at vref for the filter nodes, each operating point at
-* slow_cold fell back on the transient search, about a minute each.
-.param vref_start = {7*vdd/15}
-.nodeset v(iin)={vref_start} v(xdut.nodea)={vref_start} v(xdut.nodeb)={vref_start}
-.nodeset v(xdut.xb)={vref_start} v(xdut.xl)={vref_start} v(xdut.hx)={vref_start}
-.nodeset v(xdut.xs_s)={vref_start} v(xdut.xs_b)={vref_start}
-.nodeset v(xdut.xs_l)={vref_start} v(xdut.xs_h)={vref_start}
-
-* With en high the precharge flag is held clear (en drives its reset
-* device), so it starts there. Without the start, operating points at
-* slow_cold fell back on the transient search, about a minute each.
-.nodeset v(xdut.xkeeper.busy)=0
+* Every node of the macro starts at its operating point at tt, taken as
+* a fraction of vdd (benches/common/start_en_high.spice, written by
+* scripts/start_values.py). From zero each operating point took 2000 to
+* 12000 Newton iterations, and at slow_cold often ngspice's transient
+* search; from these values it takes some tens. The values only start
+* the search, which then iterates the real circuit to its tolerances.
+.include benches/common/start_en_high.spice
+.nodeset v(iin)={7*vdd/15}
 
 .control
 ac dec 1000 1k 1meg
