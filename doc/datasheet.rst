@@ -142,7 +142,7 @@ The sign-off corners are these.
 
 The table below gives every row of the specification, and the project's
 own rows, at every corner at which it is judged. Unless noted, the figures come from the whole
-sign-off run in CI on a clean clone at commit d3c0ca6, in which the
+sign-off run in CI on a clean clone at commit dc0365d, in which the
 conveyors, bias_gen and test_switch are simulated from their extracted
 layout (wiring capacitance) and the other blocks from their schematics
 with estimated wire loads. The source column says whether a figure comes
@@ -184,7 +184,7 @@ logic simulation or flow.
    * - Test-mode frequency against f0 (%)
      - at most 5
      - 0.30
-     - 0.18
+     - 0.69
      - 0.28
      - extracted core
      - met, StrongARM
@@ -274,11 +274,11 @@ logic simulation or flow.
      - two samples missed, listed
    * - Test-mode frequency over 3 samples (%)
      - at most 5
-     - 0.15 and 0.93; the third stops
+     - 0.15, 0.93 and 0.04
      -
      -
      - extracted core
-     - open, listed with a 'tool:' reason
+     - met, StrongARM
    * - Settling after a tone during power-down (us)
      - at most 150
      - 64.9
@@ -638,8 +638,7 @@ each.
 
 Every row of Section 4 was run at the corners given, in one whole
 sign-off run. The test mode counts with the StrongARM at every corner
-and in two of the three tt samples, and the third sample stops in the
-simulator, which is listed. Over mismatch at slow_cold and fast_hot the
+and in each of the three tt samples. Over mismatch at slow_cold and fast_hot the
 test mode was not run with the StrongARM. The stretch row dynamic_range
 is missed, and two of ten slow_cold samples miss the notch row of the
 project. The crossings of supply, temperature, transistors and passives

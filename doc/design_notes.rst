@@ -1341,4 +1341,14 @@ count and 211 during it, of which 70 to 78 lie on each edge and about
     with en low, and test_mode, whose every change moves where the
     solver stops (items 6 to 10), keep their own start values.
 
+With (7), (11) and (12) the CI run on a clean clone of commit 2058d71
+took 24 min 14 s and 150.7 CPU minutes: test_mode took 66.7 minutes
+against 65.0 before, since each of its runs took longer with eight runs
+at once than the counts of (7) promised, and one br_ac sample at
+slow_cold spent
+5 minutes on the transient search. With (13) as well, the CI run of
+commit dc0365d took 20 min 10 s and 113.1 CPU minutes, every test_mode
+run reached done, and every figure read as in the run of commit
+2058d71.
+
 The CPU time of the whole run is given in the README, Section 8.

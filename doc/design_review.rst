@@ -11,7 +11,7 @@ severity, the fix now in the design and the test or run that covers it.
 The result column gives the state of this release, with the conveyors,
 bias_gen and test_switch extracted. Figures at the three corners come
 from the whole sign-off run named in the README's results table (the
-CI run at commit d3c0ca6).
+CI run at commit dc0365d).
 
 .. list-table::
    :header-rows: 1
@@ -29,12 +29,15 @@ CI run at commit d3c0ca6).
      - blocks notch
      - cascoded z stages, one residual budget for losses and phase,
        equal stage counts on the copy paths
-     - br_ac at every corner (prints gA and gB), notch_mismatch
+     - br_ac at every corner, notch_mismatch; the model bench prints gA
+       and gB from the conveyor characterisation at every corner
      - 42.3 dB at tt, 33.0 dB at slow_cold and 30.9 dB at fast_hot with
        the cancelling capacitor from node A into x of H (CI run);
-       notch_mismatch 34.9 dB to 56.6 dB. gA and gB are 5.0 nS to 11.0 nS
-       and 7.0 nS to 21.6 nS. The conveyor's z+ conductance and alpha
-       phase miss their own budgets and stay open.
+       notch_mismatch 34.9 dB to 56.6 dB. The model's gA and gB are
+       6.3 nS and 7.7 nS at tt, 6.7 nS and 6.8 nS at slow_cold, and
+       12.3 nS and 21.7 nS at fast_hot, inside the plan's 25 nS and
+       50 nS. The conveyor's z+ conductance and alpha phase miss their
+       own budgets and stay open.
    * - 2
      - With en low sum floats, and its step at enable discharges the
        100 nF input capacitor through 1 MOhm (100 ms).
@@ -294,12 +297,13 @@ come from the CI run named in the README's results table.
        decision bench strongarm_decision where the run still stops
      - The StrongARM (cells strongarm and cmp_clock_gate) is the test
        comparator again, with its output held high while its clock is
-       gated off. test_mode drives clk as a repeated PWL with a vertex
-       every 0.5 ns through each edge, holds the step to 20 ns and runs
-       at trtol 7 (design notes, 7.28). It runs to done at tt, slow_cold
-       and fast_hot (0.30%, 0.18% and 0.28%) and in two of three tt
-       samples (0.15% and 0.93%). The third sample stops at 177.5 us,
-       so test_frequency_mismatch stays open with a 'tool:' reason. The
+       gated off. test_mode drives clk as a pulse source until the
+       comparator's clock can start and then as a repeated PWL with a
+       vertex every 0.5 ns through each edge, holds the step to 20 ns
+       and runs at trtol 7 (design notes, 7.28 and 7.31). It runs to done
+       at tt, slow_cold and fast_hot (0.30%, 0.69% and 0.28%) and in the
+       three tt samples (0.15%, 0.93% and 0.04%), so test_frequency and
+       test_frequency_mismatch are met with the StrongARM. The
        largest step that one decision leaves on node A during the count
        is 0.054 mV, 0.036 mV and 0.47 mV, 0.039%, 0.045% and 0.21% of the
        node A peak. strongarm_decision decides 2 mV right at every
@@ -359,11 +363,16 @@ come from the CI run named in the README's results table.
      - .ci/run took 40.5 minutes of wall time and 180 CPU minutes on a
        clean clone.
      - `time bash .ci/run` on a clean clone, recorded in the README
-     - The whole `.ci/run` on a clean clone of commit d3c0ca6 took
-       23 min 53 s of wall time, under 30 minutes, and 142.3 CPU
-       minutes, over the 120 of the budget. The six test_mode runs with
-       the StrongARM take 65.0 of them (7.6 to 14.2 minutes each against
-       the 6 asked for), because the clock edges that let them pass
-       cost about 210 time points a clock period. The overrun is listed
-       as ci_cpu_budget with its attempts (design notes, 7.31), and the
-       README gives each bench's CPU time at each corner.
+     - The whole `.ci/run` on a clean clone of commit dc0365d took
+       20 min 10 s of wall time and 113.1 CPU minutes, under 30 minutes
+       and 120 CPU minutes. The benches that run with en high start
+       their operating points from the macro's own at tt, which cut
+       each from thousands of Newton iterations to some tens and ended
+       the falls to the transient search at slow_cold; br_ac lost its
+       node-conductance fixture and filter_tran four settling periods.
+       The six test_mode runs with the StrongARM still take 63.5 of the
+       minutes (8.6 to 13.6 each against the plan's 8), because the
+       clock edges that let them pass cost about 120 of the 180 time
+       points of a clock period during the count (design notes, 7.31).
+       The README
+       gives each bench's CPU time at each corner.

@@ -71,3 +71,20 @@ def test_committed_start_values_name_only_nodes_of_the_cells():
     assert len(named) > 100
     assert all(name in own for name, _ in named)
     assert all(0.0 <= float(fraction) <= 1.01 for _, fraction in named)
+
+
+def test_committed_start_values_are_current(tmp_path):
+    # the operating point again at tt: the committed file must match it
+    assert start_values.main(["--out", str(tmp_path)]) == 0
+    fresh = (tmp_path / "start_en_high.spice").read_text()
+    with open(os.path.join(ROOT, "benches", "common", "start_en_high.spice")) as handle:
+        committed = handle.read()
+    pattern = r"^\.nodeset v\(([^)]*)\)=\{([0-9.]+)\*vdd\}$"
+    new = dict(re.findall(pattern, fresh, re.M))
+    old = dict(re.findall(pattern, committed, re.M))
+    assert set(new) == set(old)
+    assert all(abs(float(new[name]) - float(old[name])) < 1e-3 for name in new)
+
+
+def test_bad_arguments_fail():
+    assert start_values.main(["--output"]) == 2

@@ -82,7 +82,7 @@ through the electrode's 1 MOhm (364 ms at tt, 355 ms at slow_cold and
 
 Each row of the specification is given below at every corner it is
 judged at. The figures come from the whole sign-off run in CI on a clean
-clone at commit d3c0ca6 (`.ci/run`, which calls
+clone at commit dc0365d (`.ci/run`, which calls
 `signoff run signoff/biquad.toml`), with the conveyors, bias_gen and
 test_switch extracted and the other blocks as schematics. signoff labels
 such a mixed netlist "on the schematic". Mismatch rows use the fixed
@@ -93,7 +93,7 @@ seeds that sign-off gives.
 | f0 (kHz) | 40 to 60 | 48.64 | 40.33 | 59.53 | met on the extracted core |
 | q | 1.7 to 2.3 | 2.024 | 2.089 | 1.983 | met on the extracted core |
 | notch (dB) | at least 30 | 42.3 | 33.0 | 30.9 | met |
-| test_frequency (%) | at most 5 | 0.30 (count 164) | 0.18 (count 198) | 0.28 (count 134) | met, StrongARM |
+| test_frequency (%) | at most 5 | 0.30 (count 164) | 0.69 (count 197) | 0.28 (count 134) | met, StrongARM |
 | enable_settle (us) | at most 150 | 32.3 | 45.0 | 22.7 | met |
 | supply_current (uA) | at most 90 | 87.3 | | | met |
 | powerdown_current (nA) | at most 200 | | | 118.0 | met |
@@ -106,7 +106,7 @@ seeds that sign-off gives.
 | bias_startup (us) | at most 30 | 2.95 | 4.00 | 2.33 | met, bias_gen inside the macro |
 | q_mismatch, 10 samples | 1.7 to 2.3 | 2.007 to 2.047 | | | met |
 | notch_mismatch (dB), 10 samples | at least 30 | 34.9 to 56.6 | | | met |
-| test_frequency_mismatch (%), 3 samples | at most 5 | 0.15 and 0.93, third sample stops | | | open, 'tool:' row |
+| test_frequency_mismatch (%), 3 samples | at most 5 | 0.15, 0.93 and 0.04 (counts 164, 163, 165) | | | met, StrongARM |
 | counter_bench (failures) | 0 | 0 | | | met, no corner |
 | counter_reset (unknown outputs) | 0 | 0 | | | met, no corner |
 | counter_route (violations) | 0 | 0 | | | met, no corner |
@@ -133,18 +133,19 @@ the macro from operating points with node A 2 mV, 10 mV and 40 mV above
 and below vref, and its rows hold the 2 mV decisions and the step that
 a decision or a reset leaves on node A at 40 mV.
 
-test_mode runs to done with the StrongARM at every corner. Node A peaks
-at 139 mV, 80 mV and 222 mV during the count at tt, slow_cold and
-fast_hot, and the largest step that one decision leaves on node A is
-0.054 mV (0.039% of the node A peak), 0.036 mV (0.045%) and 0.47 mV
-(0.21%). At fast_hot the few large steps lie within the 0.8 mV that
-test_mode's reltol of 1e-3 allows, and strongarm_decision reads at most
-0.081 mV there at reltol 1e-4 (design notes, Section 7.28). Of the three
-tt samples, two count 0.15% and 0.93% off, and the third stops with
-"timestep too small" at 177.5 us, which the simulator's lack of voltage
-limiting in the PSP devices causes (design notes, Sections 7.9 and
-7.28). That row stays open with a 'tool:' reason, and strongarm_decision
-stands in for it.
+test_mode runs to done with the StrongARM at every corner and in each
+of the three tt samples. Node A peaks at 139 mV, 80 mV and 222 mV during
+the count at tt, slow_cold and fast_hot, and the largest step that one
+decision leaves on node A is 0.054 mV (0.039% of the node A peak),
+0.036 mV (0.045%) and 0.47 mV (0.21%). At fast_hot the few large steps
+lie within the 0.8 mV that test_mode's reltol of 1e-3 allows, and
+strongarm_decision reads at most 0.081 mV there at reltol 1e-4 (design
+notes, Section 7.28). The runs pass the clock edges only with the
+bench's clock vertices, and a change to how the edges are simulated
+can move a stop to another run (design notes, Sections 7.28 and 7.31);
+the solver's lack of voltage limiting in the PSP devices is the cause
+(Section 7.9). In the release before, the third tt sample stopped at
+177.5 us; with the clock of this release every run reaches done.
 
 The planted faults are listed below with their state in the CI run.
 
@@ -183,11 +184,24 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
   again (cells strongarm and cmp_clock_gate), in place of the
   continuous-time comparator of the release before. Its output is held
   high while its clock is gated off, so the first counted rise is a
-  real crossing. test_mode drives clk as a repeated PWL with a vertex
-  every 0.5 ns through each edge and holds the step to 20 ns, which
-  lets the run pass the clock edges at tt and fast_hot (design notes,
-  Section 7.28). A decision bench, strongarm_decision, runs the
+  real crossing. test_mode drives clk as a pulse source until the
+  comparator's clock can start and from 62 us as a repeated PWL with a
+  vertex every 0.5 ns through each edge, and holds the step to 20 ns,
+  which lets every run pass the clock edges (design notes, Sections
+  7.28 and 7.31). A decision bench, strongarm_decision, runs the
   comparator in the macro from set offsets of node A at every corner.
+- The benches that run the macro with en high start every node of the
+  project's cells at its operating point at tt
+  (benches/common/start_en_high.spice, written by
+  scripts/start_values.py, `make start-values`), so that an operating
+  point takes some tens of Newton iterations in place of thousands and
+  no longer falls to the transient search at slow_cold. br_ac no longer
+  holds the fixture of conveyor copies that printed gA and gB; the error
+  model prints them at every corner. filter_tran settles six periods
+  before its eight analysed ones. Together these bring `.ci/run` under
+  its CPU budget (Section 8). Every row reads as in the release before,
+  except that test_mode at slow_cold counts 197 in place of 198 (0.69%
+  in place of 0.18%) with the new clock.
 - Each conveyor's xs pin reaches x through a 0 V loop probe in
   biquad_core, and the loop bench opens each follower there with the
   whole macro around it. The cancelling capacitor on x of H has 200 kOhm
@@ -212,7 +226,7 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
 
 Each drawn cell has a configuration of its own with one row on the block
 alone, run whole on 2026-12-25 at commit 60182bc and again in the CI run
-at commit d3c0ca6 with the same worst and extreme figures.
+at commit dc0365d with the same worst and extreme figures.
 Every figure in this table comes from the cell's extraction.
 
 | Configuration | Row | Limit | tt | slow_cold | fast_hot | Verdict |
@@ -406,7 +420,11 @@ whole sign-off of the macro, as CI does with every configuration.
 `make counter-flow` the OpenROAD flow of the counter. `make pictures`
 remakes the layout pictures after a layout change, and doc/plots.py the
 datasheet's plots from the runs named there (it needs matplotlib, which
-CI does not install).
+CI does not install). After a change of the cells, `make start-values`
+rewrites the benches' operating-point start values
+(benches/common/start_en_high.spice), which are committed with their
+generator. A stale file starts the search further away and could lead
+it to another operating point, so write it again after every change.
 
 ## 7 Tools
 
@@ -427,63 +445,61 @@ $PDK_ROOT:
 signoff prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in signoff/pending, which CI prints. In the CI run on a clean clone at
-commit d3c0ca6 (.ci/run, exit 0) the macro's configuration ended in
-SIGNOFF OPEN, with notch_mismatch_slow_cold, test_frequency_mismatch
-(one tt sample stops in the simulator), the stretch row dynamic_range
-and the planted fault clk_ungated open and listed, do_ccii in SIGNOFF
-OPEN on its mismatch row, and bias_gen and test_switch in SIGNOFF PASS.
-The other three planted faults of the macro were caught, and the layout
-fault of do_ccii too. The CI run before it, at commit 6c2d86d, is not the
-record: its strongarm_decision runs at slow_cold started from false
-operating points (design notes, 7.31), and its loop run at slow_cold
-took 7.6 minutes on the transient search.
+commit dc0365d (.ci/run, exit 0) the macro's configuration ended in
+SIGNOFF OPEN, with notch_mismatch_slow_cold, the stretch row
+dynamic_range and the planted fault clk_ungated open and listed,
+do_ccii in SIGNOFF OPEN on its mismatch row, and bias_gen and
+test_switch in SIGNOFF PASS. The other three planted faults of the
+macro were caught, and the layout fault of do_ccii too.
 
 ## 8 CPU time
 
-`time bash .ci/run` on a clean clone of commit d3c0ca6, on eight cores
-with nothing beside it, took 23 min 53 s of wall time and 142.3 CPU
-minutes of user time (0.8 minutes of system time), over the 120-minute
-budget. It is listed as ci_cpu_budget with the attempts to cut it
-(design notes, Section 7.31). The six test_mode runs with the StrongARM
-take 65.0 of those minutes. A second run on a clean clone of commit
-b6cb0d1, which changes only documents and the wording of the open
-items, ended with the same verdicts in 26 min 3 s of wall time and
-155.2 CPU minutes. Its runs fell to the transient search in the same
-places, and each bench took about 8% longer, so the machine's own speed
-moves the total by that much.
+`time bash .ci/run` on a clean clone of commit dc0365d, on eight cores
+with nothing beside it, took 20 min 10 s of wall time and 113.1 CPU
+minutes of user time (0.8 minutes of system time), under the budget of
+30 minutes and 120 CPU minutes. The record before, at commit d3c0ca6,
+took 23 min 53 s and 142.3 CPU minutes, and a run of commit 2058d71,
+with this release's test_mode clock but without the start values,
+24 min 14 s and 150.7 CPU minutes, in which one br_ac sample at
+slow_cold spent 5 minutes on the transient search. The same bench takes
+about 8% longer in one run than in another on this machine, and
+with eight runs at once each takes about 20% longer than alone, so the
+margin of 7 CPU minutes is smaller than the spread; the two works that
+follow add rows (supply ripple, the enable cycle, and notch and f0 over
+mismatch at both extremes), and their runs will need the same care.
+The six test_mode runs with the StrongARM take 63.5 of the minutes,
+8.6 to 13.6 each against the plan's 8, and the attempts to cut them
+are in the design notes, Section 7.31.
 
 The table gives the CPU time of each bench in that run in minutes, as
 the time from the start of each single-threaded ngspice run or command
-to its last output. The runs of the rows take 131.9 minutes, and those
-of the four planted faults 7.1 more (powerdown twice at fast_hot, the
-model at the three corners and the counter bench). The remaining 3.3
-minutes are the build, the project's tests and the three configurations
-of the drawn cells.
+to its last output. The runs of the rows take 104.5 minutes, and those
+of the four planted faults and the rest (the build, the project's tests
+and the three configurations of the drawn cells) 8.6 more.
 
 | Bench | tt | slow_cold | fast_hot | samples | all |
 |---|---|---|---|---|---|
-| bp_ac | 0.19 | 0.30 | 0.16 | 0.19 to 0.27 each (10 at tt) | 2.9 |
-| br_ac | 0.35 | 0.45 | 0.28 | 0.29 to 0.45 each (10 at tt), 0.43 to 2.15 each (10 at slow_cold) | 13.9 |
-| filter_tran | 3.14 | 4.08 | 2.86 | | 10.1 |
-| test_mode | 11.56 | 14.15 | 9.53 | 7.64 to 11.16 each (3 at tt) | 65.0 |
-| strongarm_decision | 1.95 | 2.11 | 1.69 | | 5.7 |
-| enable | 0.91 | 0.95 | 0.92 | 1.10 to 1.83 each (4 at slow_cold) | 8.1 |
-| enable_tone | 1.72 | 2.00 | 1.80 | | 5.5 |
-| supply | 3.18 | | | | 3.2 |
-| powerdown | | | 3.15 | | 3.1 |
-| loop | 1.31 | 1.68 | 0.91 | | 3.9 |
-| keeper_loop | 0.51 | 0.40 | 0.56 | | 1.5 |
-| bias_start | 0.99 | 0.92 | 0.80 | | 2.7 |
-| model | 0.67 | 3.31 | 0.61 | | 4.6 |
+| bp_ac | 0.06 | 0.07 | 0.07 | 0.06 to 0.08 each (10 at tt) | 0.9 |
+| br_ac | 0.07 | 0.07 | 0.06 | 0.06 to 0.08 each (10 at tt), 0.07 to 0.36 each (10 at slow_cold) | 1.9 |
+| filter_tran | 2.13 | 2.34 | 1.82 | | 6.3 |
+| test_mode | 9.83 | 13.60 | 8.64 | 10.16 to 10.82 each (3 at tt) | 63.5 |
+| strongarm_decision | 2.38 | 2.27 | 1.84 | | 6.5 |
+| enable | 0.90 | 0.82 | 0.80 | 0.77 to 1.05 each (4 at slow_cold) | 6.0 |
+| enable_tone | 1.87 | 1.70 | 1.68 | | 5.2 |
+| supply | 3.32 | | | | 3.3 |
+| powerdown | | | 3.41 | | 3.4 |
+| loop | 0.11 | 0.12 | 0.11 | | 0.3 |
+| keeper_loop | 0.59 | 0.39 | 0.64 | | 1.6 |
+| bias_start | 0.82 | 0.94 | 0.86 | | 2.6 |
+| model | 0.33 | 0.37 | 0.35 | | 1.0 |
 | counter_sim | 0.00 | | | | 0.0 |
-| counter_flow | 1.61 | | | | 1.6 |
+| counter_flow | 1.79 | | | | 1.8 |
 
 ## 9 What was not run
 
 - test_mode over mismatch at slow_cold and fast_hot is not part of the
   whole run (the locked row runs its samples at tt), and was not run
-  with the StrongARM outside it either. One of the three tt samples
-  stops with "timestep too small" and stays open with a 'tool:' reason.
+  with the StrongARM outside it either.
 - The planted fault clk_ungated is not caught, because the planted
   copy's powerdown run stops on the ungated clock (a 'tool:' item).
 - The stretch row dynamic_range is missed (44.8 dB to 48.3 dB against
