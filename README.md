@@ -469,7 +469,12 @@ follow add rows (supply ripple, the enable cycle, and notch and f0 over
 mismatch at both extremes), and their runs will need the same care.
 The six test_mode runs with the StrongARM take 63.5 of the minutes,
 8.6 to 13.6 each against the plan's 8, and the attempts to cut them
-are in the design notes, Section 7.31.
+are in the design notes, Section 7.31. A second run on a clean clone of
+commit 15e4506, which changes only documents, the open items and the
+start values' test, ended with the same verdicts and the same value of
+every row in 18 min 20 s of wall time and 101.2 CPU minutes (test_mode
+55.7 of them, 7.8 to 11.7 each), so the machine's own speed moves the
+total by about a tenth.
 
 The table gives the CPU time of each bench in that run in minutes, as
 the time from the start of each single-threaded ngspice run or command
