@@ -21,7 +21,7 @@ def read(name):
 
 
 def test_node_voltages_known_answer():
-    found = start_values.node_voltages(read("op.raw"))
+    found = start_values.node_voltages(read("op_raw.txt"))
     assert found["xdut.nodea"] == pytest.approx(0.56)
     assert found["xdut.xkeeper.hold"] == pytest.approx(0.024)
     assert found["vdd"] == pytest.approx(1.2)
@@ -30,7 +30,7 @@ def test_node_voltages_known_answer():
 
 
 def test_node_voltages_garbled_fails():
-    text = read("op.raw")
+    text = read("op_raw.txt")
     with pytest.raises(start_values.StartError):
         start_values.node_voltages(text.replace("Values:", "Numbers:"))
     with pytest.raises(start_values.StartError):
