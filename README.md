@@ -473,8 +473,12 @@ are in the design notes, Section 7.31. A second run on a clean clone of
 commit 15e4506, which changes only documents, the open items and the
 start values' test, ended with the same verdicts and the same value of
 every row in 18 min 20 s of wall time and 101.2 CPU minutes (test_mode
-55.7 of them, 7.8 to 11.7 each), so the machine's own speed moves the
-total by about a tenth.
+55.7 of them, 7.8 to 11.7 each), and a third on a clean clone of commit
+a7a5211, which only renames a test input, in 20 min 56 s and 118.6 CPU
+minutes (test_mode 65.8 of them, 9.4 to 14.2 each), again with the same
+verdicts and values. The machine's own speed thus moves the total by up
+to a sixth between runs of the same work, and the budget held in each
+of the three runs, in the last by 1.4 minutes.
 
 The table gives the CPU time of each bench in that run in minutes, as
 the time from the start of each single-threaded ngspice run or command
