@@ -83,9 +83,11 @@ Xiq_br br en_a enb_a vbp vcp vdd vss iq_source iq=4
 * ---------------------------------------------------------------
 * R1 and R2 are series strings of one 10 um wide rppd unit, so their
 * ratio is set by count and the body capacitance is spread along the
-* line as on silicon. The unit length puts f0 of the extracted core
-* equally far inside 40 kHz at slow_cold and 60 kHz at fast_hot, about
-* 0.8% each, conveyor x resistance included.
+* line as on silicon. The unit length centres f0 of the extracted core
+* between its extremes, slow transistors with wcs passives at 70 C and
+* fast transistors with bcs passives at 0 C, conveyor x resistance
+* included. The span between them is wider than 40 to 60 kHz, so both
+* lie 0.74% outside.
 *
 * The units nearest each x terminal lie over an n-well tied to the node
 * that the conveyor follows (node A for R1, node B for R2). A body at

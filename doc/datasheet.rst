@@ -85,8 +85,10 @@ out of the macro into the next stage.
 3 Operating conditions
 ======================
 
-The macro is specified over the conditions below. Every figure of
-Section 4 is given at the three sign-off corners, which combine them.
+The macro is specified over the conditions below. Section 4 gives
+every figure at the three sign-off corners, and f0, Q and the notch
+also at both ends of temperature and supply with each corner's
+transistors and passives.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +139,12 @@ The sign-off corners are these.
      - 70 C
      - 1.32 V
 
+The sign-off corners pair slow transistors with 0 C and fast
+transistors with 70 C. Because the rppd resistors rise with
+temperature, f0 is lowest with slow transistors at 70 C and highest
+with fast transistors at 0 C, so the sign-off corners are not the
+extremes of f0.
+
 4 Electrical characteristics
 ============================
 
@@ -166,7 +174,7 @@ logic simulation or flow.
      - 40.33
      - 59.53
      - extracted core
-     - met
+     - met at these corners, missed at slow 70 C and fast 0 C
    * - Band-pass Q
      - 1.7 to 2.3
      - 2.024
@@ -343,15 +351,94 @@ logic simulation or flow.
      - extracted core
      - met
 
-The resistor unit centres f0 on the extracted core. The schematic of
-every cell gives 48.66 kHz, 40.35 kHz and 59.58 kHz (Q 2.026, 2.089 and
-1.985) at tt, slow_cold and fast_hot (`signoff sim bp_ac --schematic`
-at commit 55926f4). At the crossings of passives against transistors,
-which the specification's ranges allow but the sign-off corners do not
-hold, f0 is 39.94 kHz (fast transistors at 70 C with wcs passives) and
-60.05 kHz (slow transistors at 0 C with bcs passives), 0.15% and 0.08%
-outside the window, and the notch is at least 30.1 dB (`make crossings`
-at commit a543999).
+The resistor unit centres f0 on the extracted core between its two
+extremes. The schematic of every cell gives 48.66 kHz, 40.35 kHz and
+59.58 kHz (Q 2.026, 2.089 and 1.985) at tt, slow_cold and fast_hot
+(`signoff sim bp_ac --schematic` at commit 55926f4).
+
+f0, Q and the notch at each corner's transistors and passives at both
+ends of temperature and supply are given below (project rows
+f0_temperature_supply, q_temperature_supply and
+notch_temperature_supply, extracted core, `signoff sim` of bp_ac and
+br_ac at the three corners on the working copy of commit 53b5801).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 15 15 15 15
+
+   * - Transistors, passives
+     - Figure
+     - 0 C, 1.08 V
+     - 0 C, 1.32 V
+     - 70 C, 1.08 V
+     - 70 C, 1.32 V
+   * - tt, typical
+     - f0 (kHz)
+     - 48.816
+     - 48.976
+     - 48.063
+     - 48.237
+   * - ss, wcs
+     - f0 (kHz)
+     - 40.332
+     - 40.483
+     - 39.705 (missed)
+     - 39.867 (missed)
+   * - ff, bcs
+     - f0 (kHz)
+     - 60.272 (missed)
+     - 60.446 (missed)
+     - 59.340
+     - 59.534
+   * - tt, typical
+     - Q
+     - 2.059
+     - 2.015
+     - 2.026
+     - 1.995
+   * - ss, wcs
+     - Q
+     - 2.089
+     - 2.034
+     - 2.046
+     - 2.008
+   * - ff, bcs
+     - Q
+     - 2.037
+     - 2.001
+     - 2.008
+     - 1.983
+   * - tt, typical
+     - notch (dB)
+     - 41.4
+     - 40.7
+     - 39.7
+     - 33.3
+   * - ss, wcs
+     - notch (dB)
+     - 33.0
+     - 50.0
+     - 51.3
+     - 36.5
+   * - ff, bcs
+     - notch (dB)
+     - 48.9
+     - 35.6
+     - 34.4
+     - 30.9
+
+f0 is 0.74% outside the window with slow transistors at 70 C and with
+fast transistors at 0 C. Its span over these conditions, 1.522, is wider
+than the window's 1.5, and the kit's rppd and cap_cmim alone span 1.512
+(41.95 kHz to 63.42 kHz), so no centring of the untrimmed filter meets
+both ends. Q and the notch hold at all twelve conditions.
+
+At the crossings of passives against transistors, which the
+specification's ranges also allow, f0 is 39.96 kHz (fast transistors at
+70 C and 1.32 V with wcs passives) and 60.07 kHz (slow transistors at
+0 C and 1.08 V with bcs passives), 0.10% and 0.12% outside the window,
+and the notch is 29.99 dB and 30.9 dB (`make crossings` at commit
+53b5801).
 
 The output quiescent currents and the least current of each pin with a
 1 uA tone at each corner are given below (filter_tran, the CI run). Each pin's
@@ -641,9 +728,12 @@ sign-off run. The test mode counts with the StrongARM at every corner
 and in each of the three tt samples. Over mismatch at slow_cold and fast_hot the
 test mode was not run with the StrongARM. The stretch row dynamic_range
 is missed, and two of ten slow_cold samples miss the notch row of the
-project. The crossings of supply, temperature, transistors and passives
-were run once outside sign-off, before this release's changes, and not
-over mismatch. The keeper of this release was not run from a supply
+project. Band-pass f0 is missed with slow transistors at 70 C and with
+fast transistors at 0 C, each with its own passives, at both supply
+ends (Section 4). The crossings of supply, temperature, transistors and
+passives were run outside sign-off and not over mismatch, bp_ac and
+br_ac on this release and the other benches before its changes. The
+notch at fast_hot_wcs is 29.99 dB. The keeper of this release was not run from a supply
 ramp, and no bench runs en high, then low, then high again. The top
 level, the passives and the undrawn blocks are not laid out. The open
 items are listed in signoff/pending, which CI prints.

@@ -1352,3 +1352,79 @@ run reached done, and every figure read as in the run of commit
 2058d71.
 
 The CPU time of the whole run is given in the README, Section 8.
+
+7.32 f0 with slow transistors hot and fast transistors cold
+-----------------------------------------------------------
+
+The sign-off corners pair slow transistors and wcs passives with 0 C,
+and fast transistors and bcs passives with 70 C. f0 falls with
+temperature (48.816 kHz to 48.063 kHz at tt and 1.08 V), so those
+pairings pull f0 toward the centre, and its extremes lie with slow
+transistors at 70 C and fast transistors at 0 C. There f0 is
+39.705 kHz and 39.867 kHz (1.08 V and 1.32 V) and 60.272 kHz and
+60.446 kHz, 0.74% outside the window at each end (`signoff sim
+signoff/biquad.toml bp_ac --at temp=0,70 --at vdd=1.08,1.32` at the
+three corners, working copy of commit 53b5801, drawn cells extracted).
+The crossings run before paired only the passives against the
+transistors, so this was not seen. The project row
+f0_temperature_supply now runs these conditions in CI, beside
+q_temperature_supply and notch_temperature_supply, which hold.
+
+The span of f0 over the twelve conditions is 1.522 against the
+window's 1.5. The kit's rppd and cap_cmim alone give 41.95 kHz (wcs,
+70 C) to 63.42 kHz (bcs, 0 C), a span of 1.512: the sheet resistance
+and the MIM capacitance give 1.494, and the rppd unit rises 1.2% from
+0 C to 70 C (8047 Ohm to 8147 Ohm at tt). The conveyors add a fall of
+0.3% from 0 C to 70 C and a rise of 0.33% from 1.08 V to 1.32 V.
+Swapping the error model's parameters between conditions one group at
+a time puts both on the real part of each follower's x impedance.
+About 570 Ohm to 970 Ohm at tt, it is 1/(gm A1) with A1 the gain of
+the first stage, which the nMOS pair's output conductance sets. A1
+goes as 1/T in weak inversion and falls 19% from 0 C to 70 C, and the
+tail current, and so A1, rises with vref, which follows vdd.
+
+Even with ideal conveyors the span stays at 1.512, so a mend must give
+f0 a rising share with temperature or a share that moves against the
+passive corners. The conveyors cannot do that soundly: their x
+resistance comes from gm of the beta multiplier, which tracks rppd at
+best, and A1 only falls with temperature. A resistive first-stage load
+on rppd would make the x resistance track R1 and R2 exactly, but a
+gain of 30 needs about 2 MOhm, which drops about 1 V at the pair's
+current. Another resistor type
+or a non-MIM capacitor leaves the specification's technique. The tries
+below were made, each with its result.
+
+1. Self-cascoded input pairs in the three conveyor variants (a top
+   device of eight times the pair's fingers, same gate, l = 2 um) and
+   the resistor unit at 313.70 um to keep the centre. The x
+   resistance fell to about 95 Ohm to 170 Ohm, the drift at tt from -1.54%
+   to -1.31% and the supply rise from 0.33% to 0.09%. f0 spanned
+   39.889 kHz to 60.280 kHz (1.511), still outside at four
+   conditions. The high-pass follower's margin at fast_hot fell to
+   about 49 degrees and the band-pass follower's to 54.5 degrees,
+   against the 60 degrees of the follower row, and ten slow_cold
+   samples gave a notch of 27.54 dB to 41.11 dB with four under
+   30 dB, against 27.86 dB to 36.94 dB with two on the same netlists.
+   All on the schematic of every cell (`signoff sim --schematic`),
+   since the conveyors were not redrawn. Not kept.
+2. The same with the top device at four times the pair's fingers.
+   f0 spanned 39.94 kHz to 60.43 kHz (1.513), the least follower
+   margin was 57.2 degrees, and the notch at slow_cold, 0 C and 1.08 V
+   fell to 28.50 dB (schematic). Not kept.
+3. R1 and R2 as strings of short rppd units (480 and 960 units,
+   10 um by 3.618 um), so that the unit's head resistance, which the
+   kit gives a temperature coefficient of -950 ppm/K and no corner,
+   takes 7% of each resistor. The drift at tt fell to -1.03%, and f0
+   spanned 40.072 kHz to 59.865 kHz over the twelve conditions with Q
+   1.983 to 2.092 and the notch at least 31.26 dB at slow_cold and
+   fast_hot (`signoff sim` of bp_ac and br_ac on a copy of the working
+   tree, drawn cells extracted). It meets the row only through a term
+   that the kit holds fixed over every corner and gives no mismatch,
+   while the margin it leaves is 0.18%. The 1440 units also made bp_ac
+   about 3.4 times as costly (15 s against 4.4 s of CPU a run), which
+   the CI budget cannot carry in test_mode. Narrower units with fewer
+   heads would bring back the line-width error of design review case 7.
+   Not kept.
+
+f0 with slow transistors at 70 C and fast transistors at 0 C stays
+open with its figures in signoff/pending.

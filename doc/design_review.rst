@@ -87,13 +87,15 @@ CI run at commit dc0365d).
        slow_cold with a least tail voltage of 0.114 V (make tracking).
        filter_tran at slow_cold: gain at f0 +0.18 dB, harmonics 40.7 dB below the fundamental.
    * - 6
-     - The passive spread at the crossings (wcs at 70 C, bcs at 0 C)
-       exceeds the f0 window, so no centring meets both.
-     - blocks f0 at the crossings
+     - The passive spread with wcs at 70 C and bcs at 0 C exceeds the
+       f0 window, so no centring meets both.
+     - blocks f0
      - none without trim; f0 centred on the extracted core
-     - bp_ac at the two crossings, outside CI (make crossings)
-     - held: 39.94 kHz at fast_hot_wcs and 60.05 kHz at slow_cold_bcs
-       on the extracted core (make crossings); listed
+     - project row f0_temperature_supply in CI; bp_ac at the crossings
+       (make crossings)
+     - held: 39.705 kHz with slow transistors at 70 C, 1.08 V, and
+       60.446 kHz with fast transistors at 0 C, 1.32 V (extracted core);
+       three attempts not kept; listed
    * - 7
      - The kit's corners omit the rppd line-width spread, which moves f0
        by 1.5% at 2 um width.
@@ -235,8 +237,9 @@ simulated from their extraction.
      - Resistor unit 310.95 um, with the cancelling capacitor on node A.
        f0 extracted 48.64, 40.33 and 59.53 kHz at tt, slow_cold and
        fast_hot (CI run), against 48.66, 40.35 and 59.58 kHz on the
-       schematic of commit 55926f4, so 0.8% inside the limits at both
-       ends.
+       schematic of commit 55926f4, so 0.8% inside the limits at
+       slow_cold and fast_hot. Slow transistors at 70 C and fast
+       transistors at 0 C miss (case 6).
    * - 15
      - The summer's follower crossed over near 0.37 MHz into 11 pF;
        the low-pass output was 27 dB short of its ideal rejection at

@@ -90,7 +90,7 @@ seeds that sign-off gives.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| f0 (kHz) | 40 to 60 | 48.64 | 40.33 | 59.53 | met on the extracted core |
+| f0 (kHz) | 40 to 60 | 48.64 | 40.33 | 59.53 | met on the extracted core at these corners, missed at slow 70 C and fast 0 C (below) |
 | q | 1.7 to 2.3 | 2.024 | 2.089 | 1.983 | met on the extracted core |
 | notch (dB) | at least 30 | 42.3 | 33.0 | 30.9 | met |
 | test_frequency (%) | at most 5 | 0.30 (count 164) | 0.69 (count 197) | 0.28 (count 134) | met, StrongARM |
@@ -118,6 +118,9 @@ seeds that sign-off gives.
 | hold_buffer_stability (deg), project row | at least 60 | 103.1 | 78.9 | 71.7 | met |
 | precharge_stability (deg), project row | at least 60 | 82.3 | 67.4 | 93.0 | met |
 | model_q, project row | 1.7 to 2.3 | 2.017 | 2.073 | 1.983 | met |
+| f0_temperature_supply (kHz), project row | 40 to 60 | 48.06 to 48.98 | 39.71 to 40.48 | 59.34 to 60.45 | missed at ss 70 C and ff 0 C, listed |
+| q_temperature_supply, project row | 1.7 to 2.3 | 1.995 to 2.059 | 2.008 to 2.089 | 1.983 to 2.037 | met |
+| notch_temperature_supply (dB), project row | at least 30 | 33.3 to 41.4 | 33.0 to 51.3 | 30.9 to 48.9 | met |
 | strongarm_decision_high and _low, project rows | 1 and -1 | 1, -1 | 1, -1 | 1, -1 | met |
 | strongarm_kickback (mV), project row | at most 0.2 | 0.059 | 0.043 | 0.081 | met |
 
@@ -131,7 +134,9 @@ and with the precharge flag set. model_q holds the error model's Q to
 the specification's Q window. strongarm_decision runs the StrongARM in
 the macro from operating points with node A 2 mV, 10 mV and 40 mV above
 and below vref, and its rows hold the 2 mV decisions and the step that
-a decision or a reset leaves on node A at 40 mV.
+a decision or a reset leaves on node A at 40 mV. The three
+temperature_supply rows run bp_ac and br_ac at each corner's
+transistors and passives at 0 C and 70 C, each at 1.08 V and 1.32 V.
 
 test_mode runs to done with the StrongARM at every corner and in each
 of the three tt samples. Node A peaks at 139 mV, 80 mV and 222 mV during
@@ -161,9 +166,34 @@ The layout fault mirror_drain_open is in the do_ccii configuration
 
 ### 3.1 f0 on the schematic and the extracted core
 
-The resistor unit (310.95 um) centres f0 on the extracted core, so that
-it lies as far inside 40 kHz at slow_cold as inside 60 kHz at fast_hot.
-The table compares the extracted core (the CI run) with the schematics of
+The sign-off corners pair slow transistors and wcs passives with 0 C,
+and fast transistors and bcs passives with 70 C. The rppd units rise by
+1.2% from 0 C to 70 C, so f0 falls with temperature (48.82 kHz to
+48.06 kHz at tt and 1.08 V) and its extremes lie at slow transistors at
+70 C and fast transistors at 0 C. The table below gives f0 of the
+extracted core at each corner's transistors and passives at both ends
+of temperature and supply (the project row f0_temperature_supply,
+`signoff sim signoff/biquad.toml bp_ac` at the three corners on the
+working copy of commit 53b5801).
+
+| Transistors, passives | 0 C, 1.08 V | 0 C, 1.32 V | 70 C, 1.08 V | 70 C, 1.32 V |
+|---|---|---|---|---|
+| tt, typical | 48.816 | 48.976 | 48.063 | 48.237 |
+| ss, wcs | 40.332 | 40.483 | 39.705 | 39.867 |
+| ff, bcs | 60.272 | 60.446 | 59.340 | 59.534 |
+
+f0 misses the window at slow transistors at 70 C (39.705 kHz at 1.08 V
+and 39.867 kHz at 1.32 V) and at fast transistors at 0 C (60.272 kHz and
+60.446 kHz), 0.74% outside at each end. The resistor unit (310.95 um)
+already puts f0 equally far outside at both, and the span of 1.522 is
+wider than the window's 1.5, so no centring meets both. The kit's rppd
+and cap_cmim alone span 1.512 over the same conditions (41.95 kHz to
+63.42 kHz), and the conveyors add a fall of 0.3% from 0 C to 70 C and a
+rise of 0.33% from 1.08 V to 1.32 V. This row stays open
+(signoff/pending, with the attempts to mend it in the design notes,
+Section 7.32). Q and the notch hold at all twelve conditions.
+
+The table below compares the extracted core (the CI run) with the schematics of
 every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
 55926f4), and gives the error model's prediction from the CI run.
 
@@ -179,6 +209,13 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
 | notch (dB) | model | 40.4 | 34.6 | 30.8 |
 
 ### 3.3 Changes in this release
+
+- Project rows run bp_ac and br_ac at each corner's transistors and
+  passives at 0 C and 70 C, each at 1.08 V and 1.32 V
+  (f0_temperature_supply, q_temperature_supply and
+  notch_temperature_supply). f0 misses the window with slow transistors
+  at 70 C and fast transistors at 0 C, which the sign-off corners do not
+  hold (Section 3.1). Q and the notch hold. The circuit is unchanged.
 
 - The test count uses the specification's clocked StrongARM comparator
   again (cells strongarm and cmp_clock_gate), in place of the
@@ -281,10 +318,13 @@ the five cells.
 
 ## 5 Runs outside CI
 
-These runs were made once, on 2026-12-25, with the drawn cells taken from
-their extraction (`make extract`). The crossings pair the supply,
-temperature, transistor and passive extremes of the specification's
-range, which the sign-off corners hold together.
+These runs are not part of CI. They take the drawn cells from their
+extraction (`make extract`). The crossings pair the extremes of the
+specification's range in ways that the sign-off corners do not: supply
+against transistors and temperature, and passives against transistors.
+Slow transistors at 70 C and fast transistors at 0 C, each with the
+passives of its own corner, are the extremes of f0 and are rows in CI
+(f0_temperature_supply, Section 3.1), not crossings here.
 
 | Corner | Transistors | Passives | Temperature | Supply |
 |---|---|---|---|---|
@@ -294,28 +334,30 @@ range, which the sign-off corners hold together.
 | slow_cold_bcs | ss | bcs | 0 C | 1.08 V |
 
 `make crossings` runs each block's shortest bench at the four crossings.
-Its results are below. bp_ac and br_ac were run again at commit a543999
-(`make -j4 crossings CROSSING_BENCHES="bp_ac br_ac"`), with the
-cancelling capacitor in place. The runs of ccii_char, bias_start and
-enable were made at commit 86cee23, those of supply at commit faac083
-and those of loop at commit 48a2353, before it was added.
+Its results are below, each at the supply of its corner in the table
+above. bp_ac and br_ac were run at commit 53b5801
+(`make -j4 crossings CROSSING_BENCHES="bp_ac br_ac"`). The runs of
+ccii_char, bias_start and enable were made at commit 86cee23, those of
+supply at commit faac083 and those of loop at commit 48a2353, before
+the cancelling capacitor was added.
 
 | Bench, figure | slow_cold_1v32 | fast_hot_1v08 | fast_hot_wcs | slow_cold_bcs |
 |---|---|---|---|---|
-| bp_ac, f0 (kHz) | 40.47 | 59.31 | 39.94 | 60.05 |
-| bp_ac, q | 2.035 | 2.009 | 1.970 | 2.111 |
-| br_ac, notch (dB) | 55.1 | 34.5 | 30.1 | 30.8 |
+| bp_ac, f0 (kHz) | 40.48 | 59.34 | 39.96 | 60.07 |
+| bp_ac, q | 2.034 | 2.008 | 1.969 | 2.110 |
+| br_ac, notch (dB) | 50.0 | 34.4 | 29.99 | 30.9 |
 | loop, phase margin (deg) | 69.5 | 62.7 | 69.4 | 62.8 |
 | supply (uA) | stops at 11.0 us | 111.5 | 95.5 | 80.4 |
 | bias_start, start-up (us) | 5.00 | 4.34 | 3.65 | 4.22 |
 | enable, settling (us) | 49.4 | 18.6 | 26.0 | 34.8 |
 | ccii_char, summer alpha phase (mrad) | 19.5 | 12.9 | 18.0 | 14.6 |
 
-f0 leaves the 40 kHz to 60 kHz window at the two crossings of transistors
-against passives, by 0.15% and 0.08%, as the design review expected: the
-passive spread there exceeds the window, and no centring meets both
-without trim. The notch holds 30 dB at every crossing, with 30.1 dB at
-fast_hot_wcs. The supply bench stopped on a clock edge at slow_cold_1v32
+f0 leaves the 40 kHz to 60 kHz window at fast_hot_wcs (39.96 kHz at
+1.32 V) and slow_cold_bcs (60.07 kHz at 1.08 V), by 0.10% and 0.12%.
+These misses are smaller than those of slow transistors at 70 C and
+fast transistors at 0 C with their own passives (0.74%, Section 3.1).
+The notch at fast_hot_wcs is 29.99 dB, just under 30 dB, and at least
+30.9 dB at the other crossings. The supply bench stopped on a clock edge at slow_cold_1v32
 at commit faac083; with this release's circuit its operating point fails
 there (working copy of commit 7d1f1e7 with the hold replica merged).
 These are listed.
@@ -520,10 +562,13 @@ and the three configurations of the drawn cells) 8.6 more.
   keeper.
 - The top level, the passives and the blocks other than the conveyors,
   bias_gen and test_switch are not drawn.
-- The crossings were run once, outside CI, before this release's
-  changes, and not over mismatch; the supply bench's operating point
-  fails at slow_cold_1v32.
-- `.ci/run` takes more than its 120-minute CPU budget (Section 8).
+- f0 leaves the window at slow transistors at 70 C (39.705 kHz) and
+  fast transistors at 0 C (60.446 kHz), each with its own passives
+  (Section 3.1); three attempts to mend it were not kept.
+- The crossings were run outside CI and not over mismatch, bp_ac and
+  br_ac on this release and the other benches before its changes; the
+  notch is 29.99 dB at fast_hot_wcs, and the supply bench's operating
+  point fails at slow_cold_1v32.
 
 doc/design_review.rst gives the review findings with the test that covers
 each, and doc/design_notes.rst the design failures met on the way.
