@@ -149,10 +149,12 @@ extremes of f0.
 ============================
 
 The table below gives every row of the specification, and the project's
-own rows, at every corner at which it is judged. Unless noted, the figures come from the whole
-sign-off run in CI on a clean clone at commit dc0365d, in which the
-conveyors, bias_gen and test_switch are simulated from their extracted
-layout (wiring capacitance) and the other blocks from their schematics
+own rows, at every corner at which it is judged. Unless noted, the
+figures come from the whole sign-off run in CI on a clean clone at
+commit dc0365d. The rows at 0 C and 70 C, 1.08 V and 1.32 V come from
+the CI run at commit baf6272, in which every other row read the same.
+In both runs the conveyors, bias_gen and test_switch are simulated
+from their extracted layout (wiring capacitance) and the other blocks from their schematics
 with estimated wire loads. The source column says whether a figure comes
 from that netlist ("extracted core"), from the error model, or from a
 logic simulation or flow.
@@ -336,6 +338,27 @@ logic simulation or flow.
      - 1.983
      - model
      - met
+   * - f0 at 0 C and 70 C, 1.08 V and 1.32 V (kHz)
+     - 40 to 60
+     - 48.06 to 48.98
+     - 39.71 to 40.48
+     - 59.34 to 60.45
+     - extracted core
+     - missed at slow 70 C and fast 0 C, listed
+   * - Q at 0 C and 70 C, 1.08 V and 1.32 V
+     - 1.7 to 2.3
+     - 1.995 to 2.059
+     - 2.008 to 2.089
+     - 1.983 to 2.037
+     - extracted core
+     - met
+   * - Notch at 0 C and 70 C, 1.08 V and 1.32 V (dB)
+     - at least 30
+     - 33.3 to 41.4
+     - 33.0 to 51.3
+     - 30.9 to 48.9
+     - extracted core
+     - met
    * - StrongARM decision at 2 mV above and below vref
      - 1 and -1
      - 1, -1
@@ -359,8 +382,7 @@ extremes. The schematic of every cell gives 48.66 kHz, 40.35 kHz and
 f0, Q and the notch at each corner's transistors and passives at both
 ends of temperature and supply are given below (project rows
 f0_temperature_supply, q_temperature_supply and
-notch_temperature_supply, extracted core, `signoff sim` of bp_ac and
-br_ac at the three corners on the working copy of commit 53b5801).
+notch_temperature_supply, extracted core, CI run at commit baf6272).
 
 .. list-table::
    :header-rows: 1

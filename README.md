@@ -84,7 +84,9 @@ Each row of the specification is given below at every corner it is
 judged at. The figures come from the whole sign-off run in CI on a clean
 clone at commit dc0365d (`.ci/run`, which calls
 `signoff run signoff/biquad.toml`), with the conveyors, bias_gen and
-test_switch extracted and the other blocks as schematics. signoff labels
+test_switch extracted and the other blocks as schematics. The three
+temperature_supply rows come from the CI run at commit baf6272, in which
+every other row read as at commit dc0365d. signoff labels
 such a mixed netlist "on the schematic". Mismatch rows use the fixed
 seeds that sign-off gives.
 
@@ -172,9 +174,8 @@ and fast transistors and bcs passives with 70 C. The rppd units rise by
 48.06 kHz at tt and 1.08 V) and its extremes lie at slow transistors at
 70 C and fast transistors at 0 C. The table below gives f0 of the
 extracted core at each corner's transistors and passives at both ends
-of temperature and supply (the project row f0_temperature_supply,
-`signoff sim signoff/biquad.toml bp_ac` at the three corners on the
-working copy of commit 53b5801).
+of temperature and supply (the project row f0_temperature_supply, CI
+run at commit baf6272).
 
 | Transistors, passives | 0 C, 1.08 V | 0 C, 1.32 V | 70 C, 1.08 V | 70 C, 1.32 V |
 |---|---|---|---|---|
@@ -487,14 +488,28 @@ $PDK_ROOT:
 signoff prints a verdict as its last line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the list of open items
 in signoff/pending, which CI prints. In the CI run on a clean clone at
-commit dc0365d (.ci/run, exit 0) the macro's configuration ended in
-SIGNOFF OPEN, with notch_mismatch_slow_cold, the stretch row
-dynamic_range and the planted fault clk_ungated open and listed,
+commit baf6272 (.ci/run, exit 0) the macro's configuration ended in
+SIGNOFF OPEN, with f0_temperature_supply, notch_mismatch_slow_cold,
+the stretch row dynamic_range and the planted fault clk_ungated open
+and listed,
 do_ccii in SIGNOFF OPEN on its mismatch row, and bias_gen and
 test_switch in SIGNOFF PASS. The other three planted faults of the
 macro were caught, and the layout fault of do_ccii too.
 
 ## 8 CPU time
+
+`time bash .ci/run` on a clean clone of commit baf6272, on eight cores
+with nothing beside it, took 22 min 40 s of wall time and 130.9 CPU
+minutes of user time (0.9 minutes of system time), over the budget of
+120 CPU minutes. The three temperature_supply rows add 24 runs of bp_ac
+and br_ac, 1.5 CPU minutes (bp_ac 1.7 and br_ac 2.6 minutes against 0.9
+and 1.9). Every other bench took about a fifth longer than in the run
+of commit dc0365d below, with the same figures: test_mode 73.7 minutes
+(10.3 to 15.9 each) against 63.5, filter_tran 2.6 minutes at tt against
+2.13. The machine was slower then: the same filter_tran at tt, alone
+and nothing else running, took 135 s of CPU and, a quarter of an hour
+later, 164 s. The work of `.ci/run` is thus close to the budget, and
+over it whenever the machine runs slow.
 
 `time bash .ci/run` on a clean clone of commit dc0365d, on eight cores
 with nothing beside it, took 20 min 10 s of wall time and 113.1 CPU
@@ -565,6 +580,9 @@ and the three configurations of the drawn cells) 8.6 more.
 - f0 leaves the window at slow transistors at 70 C (39.705 kHz) and
   fast transistors at 0 C (60.446 kHz), each with its own passives
   (Section 3.1); three attempts to mend it were not kept.
+- `.ci/run` took 130.9 CPU minutes at commit baf6272, over its budget of
+  120, while the machine ran about a fifth slower than in the runs
+  before (Section 8).
 - The crossings were run outside CI and not over mismatch, bp_ac and
   br_ac on this release and the other benches before its changes; the
   notch is 29.99 dB at fast_hot_wcs, and the supply bench's operating
