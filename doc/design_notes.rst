@@ -1390,8 +1390,13 @@ resistance comes from gm of the beta multiplier, which tracks rppd at
 best, and A1 only falls with temperature. A resistive first-stage load
 on rppd would make the x resistance track R1 and R2 exactly, but a
 gain of 30 needs about 2 MOhm, which drops about 1 V at the pair's
-current. Another resistor type
-or a non-MIM capacitor leaves the specification's technique. The tries
+current. A share of the loop set by transistors, such as a larger x
+resistance on a triode load, would move against the passives where the
+corners pair slow transistors with wcs passives, but with them at the
+crossings of fast transistors with wcs passives and slow with bcs,
+which already miss, and the x resistance moves with the signal current,
+so a larger share costs THD. Another resistor type or a non-MIM
+capacitor leaves the specification's technique. The tries
 below were made, each with its result.
 
 1. Self-cascoded input pairs in the three conveyor variants (a top
