@@ -217,6 +217,8 @@ every cell (`signoff sim signoff/biquad.toml bp_ac --schematic` at commit
   notch_temperature_supply). f0 misses the window with slow transistors
   at 70 C and fast transistors at 0 C, which the sign-off corners do not
   hold (Section 3.1). Q and the notch hold. The circuit is unchanged.
+- `.ci/run` runs at most six simulations at once and NumPy's OpenBLAS
+  on one thread, which cut its CPU time (Section 8).
 
 - The test count uses the specification's clocked StrongARM comparator
   again (cells strongarm and cmp_clock_gate), in place of the
@@ -498,18 +500,33 @@ macro were caught, and the layout fault of do_ccii too.
 
 ## 8 CPU time
 
-`time bash .ci/run` on a clean clone of commit baf6272, on eight cores
-with nothing beside it, took 22 min 40 s of wall time and 130.9 CPU
-minutes of user time (0.9 minutes of system time), over the budget of
-120 CPU minutes. The three temperature_supply rows add 24 runs of bp_ac
-and br_ac, 1.5 CPU minutes (bp_ac 1.7 and br_ac 2.6 minutes against 0.9
-and 1.9). Every other bench took about a fifth longer than in the run
-of commit dc0365d below, with the same figures: test_mode 73.7 minutes
-(10.3 to 15.9 each) against 63.5, filter_tran 2.6 minutes at tt against
-2.13. The machine was slower then: the same filter_tran at tt, alone
-and nothing else running, took 135 s of CPU and, a quarter of an hour
-later, 164 s. The work of `.ci/run` is thus close to the budget, and
-over it whenever the machine runs slow.
+The runs below were made with `time bash .ci/run` on clean clones, on
+eight cores with nothing beside them, one after another on one
+afternoon. Each exited 0 with the same verdicts and the same value of
+every row.
+
+| Commit | Change | Wall | User CPU (min) |
+|---|---|---|---|
+| baf6272 | the three temperature_supply rows | 22 min 40 s | 130.9 |
+| 83756e3 | documents only | 22 min 42 s | 129.5 |
+| 2ac8947 | signoff runs at most six simulations at once | 23 min 53 s | 121.1 |
+| cd21532 | OpenBLAS on one thread | 27 min 38 s | 139.8 |
+
+Every run is over the budget of 120 CPU minutes. The three
+temperature_supply rows add 24 runs of bp_ac and br_ac, 1.5 CPU
+minutes, and the rest is the speed of the machine, which changed by a
+sixth within the afternoon: test_mode took 73.7, 68.2 and 81.1 minutes
+in the runs of commits baf6272, 2ac8947 and cd21532 (63.5 in the run of
+commit dc0365d below), and filter_tran at tt, run alone with nothing
+beside it, took 126 s to 135 s of CPU at some times and 164 s at
+another. Two changes to `.ci/run` cut the work itself. With six
+simulations at once in place of eight, a filter_tran run took 159 s in
+place of 167 s of CPU (mean of twelve and sixteen runs, six and eight
+at a time alternated), and the CI run 6% less than the one before it.
+With OpenBLAS on one thread the project's tests take 44 s of CPU in
+place of 97 s. The work is thus about 120 CPU minutes on this machine
+at its faster times and up to a sixth more at its slower ones; only a
+cheaper test_mode can give it a margin (design notes, Section 7.31).
 
 `time bash .ci/run` on a clean clone of commit dc0365d, on eight cores
 with nothing beside it, took 20 min 10 s of wall time and 113.1 CPU
@@ -580,9 +597,8 @@ and the three configurations of the drawn cells) 8.6 more.
 - f0 leaves the window at slow transistors at 70 C (39.705 kHz) and
   fast transistors at 0 C (60.446 kHz), each with its own passives
   (Section 3.1); three attempts to mend it were not kept.
-- `.ci/run` took 130.9 CPU minutes at commit baf6272, over its budget of
-  120, while the machine ran about a fifth slower than in the runs
-  before (Section 8).
+- `.ci/run` took 121.1 to 139.8 CPU minutes in four runs on this
+  machine, over its budget of 120 (Section 8).
 - The crossings were run outside CI and not over mismatch, bp_ac and
   br_ac on this release and the other benches before its changes; the
   notch is 29.99 dB at fast_hot_wcs, and the supply bench's operating
