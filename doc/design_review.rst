@@ -368,7 +368,7 @@ come from the CI run named in the README's results table.
      - `time bash .ci/run` on a clean clone, recorded in the README
      - The whole `.ci/run` on a clean clone of commit dc0365d took
        20 min 10 s of wall time and 113.1 CPU minutes, under 30 minutes
-       and 120 CPU minutes. With the rows at 0 C and 70 C added, five
+       and 120 CPU minutes. With the rows at 0 C and 70 C added, six
        runs took 121.1 to 139.8 CPU minutes on a machine whose speed
        moved by a sixth between them, over the budget (README,
        Section 8). The benches that run with en high start

@@ -512,6 +512,7 @@ every row.
 | 2ac8947 | signoff runs at most six simulations at once | 23 min 53 s | 121.1 |
 | cd21532 | OpenBLAS on one thread | 27 min 38 s | 139.8 |
 | 227b292 | documents only | 26 min 39 s | 133.4 |
+| 7c1386d | documents only | 27 min 0 s | 134.2 |
 
 Every run is over the budget of 120 CPU minutes. The three
 temperature_supply rows add 24 runs of bp_ac and br_ac, 1.5 CPU
@@ -598,7 +599,7 @@ and the three configurations of the drawn cells) 8.6 more.
 - f0 leaves the window at slow transistors at 70 C (39.705 kHz) and
   fast transistors at 0 C (60.446 kHz), each with its own passives
   (Section 3.1); three attempts to mend it were not kept.
-- `.ci/run` took 121.1 to 139.8 CPU minutes in five runs on this
+- `.ci/run` took 121.1 to 139.8 CPU minutes in six runs on this
   machine, over its budget of 120 (Section 8).
 - The crossings were run outside CI and not over mismatch, bp_ac and
   br_ac on this release and the other benches before its changes; the
